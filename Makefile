@@ -1,0 +1,49 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlist rtl sim test pytest signoff pending clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# leaves are written as .subckt with the pins of their ipin, opin and iopin symbols
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
+	  --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/tia_sequencer.vvp
+
+build/rtl/tia_sequencer.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+sim: all
+	signoff sim signoff/tupintegrator.toml system --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: all
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

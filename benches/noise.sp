@@ -1,0 +1,63 @@
+tupintegrator noise bench: integration-node current at the highest gain, offset off
+
+.include $ROOT/spice/tia_channel.spice
+
+* supplies
+vdd vdd 0 {vdd}
+
+* electrode: 10 pF in parallel with 1 Gohm to the solution
+vsolution solution 0 0
+celectrode elec solution 10p
+relectrode elec solution 1G
+iin elec solution dc 0 ac 1
+
+* references
+ibias ibias 0 1u
+ioff ioff 0 0
+
+* the node is held mid-window by the reset switch, whose source current is the node current
+vreset_source vreset_source 0 1.35
+vsense vreset_source vreset_sense 0
+rreset_source vreset_sense vreset 1k
+hsense sense 0 vsense 1
+
+* bypass, integrating, reset closed, selected; offset off
+vhigh high 0 {vdd}
+rbypass high bypass 1k
+rintegrate high integrate 1k
+rreset high reset 1k
+rselect high select 1k
+rdiv4 div4 0 1k
+rdiv8 div8 0 1k
+rdiv16 div16 0 1k
+rdiv32 div32 0 1k
+radd add 0 1k
+rsubtract subtract 0 1k
+
+xdut vdd 0 elec col vreset ibias ioff bypass div4 div8 div16 div32 add subtract
++ reset integrate select tia_channel
+
+* column line with its 10 uA source
+rcol1 col col1 500
+ccol1 col1 0 0.5p
+rcol2 col1 col2 500
+ccol2 col2 0 0.5p
+rcol3 col2 col_end 500
+ccol3 col_end 0 0.5p
+xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+icolumn column_bias 0 10u
+
+.control
+set num_threads=1
+
+* no input and full scale of the range
+foreach level 0 9n
+  alter iin dc = $level
+  noise v(sense) iin dec 20 1 1g
+  setplot previous
+  wrdata noise_$level.dat onoise_spectrum
+  setplot previous
+end
+.endc
+.end

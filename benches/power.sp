@@ -1,0 +1,68 @@
+tupintegrator power bench: division 32, tint 1 us, +4 uA, offset add, selected
+
+.include $ROOT/spice/tia_system.spice
+.options method=gear reltol=1e-4
+
+* supplies
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd_logic}
+
+* electrode: 10 pF in parallel with 1 Gohm to the solution
+vsolution solution 0 0
+celectrode elec solution 10p
+relectrode elec solution 1G
+
+* full scale once the sequencer has left its power-up range
+iin elec solution pwl(0 0 2.5u 0 3.5u 4u)
+
+* references: offset in add mode at 5.2 uA, a quarter of it on the pin
+ibias ibias 0 1u
+ioff ioff 0 1.3u
+vreset_source vreset_source 0 0.65
+rreset_source vreset_source vreset 1k
+creset vreset 0 2p
+
+* 24 MHz clock and reset from the core logic
+vclock clock_source 0 pulse(0 {vdd_logic} 0 1n 1n {0.5/24e6 - 1n} {1/24e6})
+xclock clock clock_source vdd_logic 0 sg13g2_buf_2
+vrst rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
+xrst rst_n rst_source vdd_logic 0 sg13g2_buf_2
+
+* division 32, offset add, 1 us
+rrange0 range0 0 10k
+rrange1 range1 0 10k
+rrange2 range2 vdd_logic 10k
+roffset0 offset0 vdd_logic 10k
+roffset1 offset1 0 10k
+rtint0 tint0 0 10k
+rtint1 tint1 0 10k
+rsaturated saturated 0 10k
+
+xsystem vdd 0 vdd_logic elec col vreset ibias ioff clock rst_n
++ range0 range1 range2 offset0 offset1 tint0 tint1 saturated sample_valid sample_done tia_system
+
+* column line with its 10 uA source
+rcol1 col col1 500
+ccol1 col1 0 0.5p
+rcol2 col1 col2 500
+ccol2 col2 0 0.5p
+rcol3 col2 col_end 500
+ccol3 col_end 0 0.5p
+xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+icolumn column_bias 0 10u
+
+.control
+set num_threads=1
+save i(vdd) v(vdd) v(sample_done)
+tran 2n 14u 0 2n
+
+* one whole sample, from the end of one read to the end of the next
+meas tran sample_start when v(sample_done)=0.6 rise=6
+meas tran sample_end when v(sample_done)=0.6 rise=7
+let supply_power = -v(vdd) * i(vdd)
+meas tran average_power avg supply_power from=sample_start to=sample_end
+let power_uw = average_power * 1e6
+print power_uw
+.endc
+.end

@@ -1,0 +1,71 @@
+tupintegrator system bench: highest gain through the sequencer, 0, 3 and 6 nA
+
+.include $ROOT/spice/tia_system.spice
+.options method=gear reltol=1e-4
+
+* supplies
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd_logic}
+
+* electrode: 10 pF in parallel with 1 Gohm to the solution
+vsolution solution 0 0
+celectrode elec solution 10p
+relectrode elec solution 1G
+
+* electrode current, 1 us edges inside the samples that are not read
+iin elec solution pwl(0 0 38u 0 39u 3n 89u 3n 90u 6n)
+
+* references
+ibias ibias 0 1u
+ioff ioff 0 0
+vreset_source vreset_source 0 1.85
+rreset_source vreset_source vreset 1k
+creset vreset 0 2p
+
+* 24 MHz clock and reset from the core logic
+vclock clock_source 0 pulse(0 {vdd_logic} 0 1n 1n {0.5/24e6 - 1n} {1/24e6})
+xclock clock clock_source vdd_logic 0 sg13g2_buf_2
+vrst rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
+xrst rst_n rst_source vdd_logic 0 sg13g2_buf_2
+
+* highest gain: bypass, offset off, 25 us
+rrange0 range0 0 10k
+rrange1 range1 0 10k
+rrange2 range2 0 10k
+roffset0 offset0 0 10k
+roffset1 offset1 0 10k
+rtint0 tint0 vdd_logic 10k
+rtint1 tint1 vdd_logic 10k
+rsaturated saturated 0 10k
+
+xsystem vdd 0 vdd_logic elec col vreset ibias ioff clock rst_n
++ range0 range1 range2 offset0 offset1 tint0 tint1 saturated sample_valid sample_done tia_system
+
+* column line with its 10 uA source
+rcol1 col col1 500
+ccol1 col1 0 0.5p
+rcol2 col1 col2 500
+ccol2 col2 0 0.5p
+rcol3 col2 col_end 500
+ccol3 col_end 0 0.5p
+xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+icolumn column_bias 0 10u
+
+.control
+set num_threads=1
+save v(col) v(col_end) v(sample_done) v(elec)
+tran 5n 130u 0 5n
+
+* read at the end of samples 1, 3 and 5
+meas tran col_0 find v(col) when v(sample_done)=0.6 rise=1
+meas tran col_3 find v(col) when v(sample_done)=0.6 rise=3
+meas tran col_6 find v(col) when v(sample_done)=0.6 rise=5
+
+* volts per nA is mV per pA; the output falls as the current rises
+let transimpedance_mv_per_pa = (col_0 - col_6) / 6
+let transimpedance_low_mv_per_pa = (col_0 - col_3) / 3
+print transimpedance_mv_per_pa
+print transimpedance_low_mv_per_pa
+.endc
+.end

@@ -1,0 +1,165 @@
+`timescale 1ns / 1ps
+
+module tia_sequencer #(
+    parameter int RESET_CLOCKS = 3,
+    parameter int READ_CLOCKS = 13,
+    parameter int SETTLE_CLOCKS = 4800
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [2:0] range_select,
+    input  logic [1:0] offset_select,
+    input  logic [1:0] tint_select,
+    input  logic       saturated,
+    output logic       reset,
+    output logic       integrate,
+    output logic       select,
+    output logic       bypass,
+    output logic       div4,
+    output logic       div8,
+    output logic       div16,
+    output logic       div32,
+    output logic       add,
+    output logic       subtract,
+    output logic       sample_valid,
+    output logic       sample_done
+);
+
+  typedef enum logic [1:0] {
+    PHASE_RESET,
+    PHASE_INTEGRATE,
+    PHASE_READ
+  } phase_t;
+
+  localparam logic [2:0] RANGE_BYPASS = 3'd0;
+  localparam logic [2:0] RANGE_DIV4 = 3'd1;
+  localparam logic [2:0] RANGE_DIV8 = 3'd2;
+  localparam logic [2:0] RANGE_DIV16 = 3'd3;
+  localparam logic [2:0] RANGE_DIV32 = 3'd4;
+
+  localparam logic [1:0] OFFSET_ADD = 2'd1;
+  localparam logic [1:0] OFFSET_SUBTRACT = 2'd2;
+
+  localparam int INVALID_SAMPLES = 2;
+
+  phase_t       phase;
+  logic [9:0]   count;
+  logic [9:0]   integrate_clocks;
+  logic [2:0]   range_active;
+  logic [1:0]   offset_active;
+  logic [1:0]   tint_active;
+  logic [1:0]   invalid_left;
+  logic [12:0]  settle_left;
+  logic         current_valid;
+  logic [2:0]   range_next;
+
+  // integration clocks at 24 MHz: 1, 5, 10 and 25 us
+  always_comb begin
+    case (tint_active)
+      2'd0:    integrate_clocks = 10'd24;
+      2'd1:    integrate_clocks = 10'd120;
+      2'd2:    integrate_clocks = 10'd240;
+      default: integrate_clocks = 10'd600;
+    endcase
+  end
+
+  // an unknown range code falls back to the lowest gain
+  always_comb begin
+    if (range_select > RANGE_DIV32) range_next = RANGE_DIV32;
+    else range_next = range_select;
+  end
+
+  // phase counter
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= PHASE_RESET;
+      count <= '0;
+    end else begin
+      case (phase)
+        PHASE_RESET:
+          if (count == 10'(RESET_CLOCKS - 1)) begin
+            phase <= PHASE_INTEGRATE;
+            count <= '0;
+          end else count <= count + 10'd1;
+        PHASE_INTEGRATE:
+          if (count == integrate_clocks - 10'd1) begin
+            phase <= PHASE_READ;
+            count <= '0;
+          end else count <= count + 10'd1;
+        default:
+          if (count == 10'(READ_CLOCKS - 1)) begin
+            phase <= PHASE_RESET;
+            count <= '0;
+          end else count <= count + 10'd1;
+      endcase
+    end
+  end
+
+  wire sample_start = (phase == PHASE_RESET) && (count == '0);
+  wire read_last = (phase == PHASE_READ) && (count == 10'(READ_CLOCKS - 1));
+
+  // settings change only at a sample boundary
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      range_active <= RANGE_BYPASS;
+      offset_active <= 2'd0;
+      tint_active <= 2'd3;
+      invalid_left <= 2'(INVALID_SAMPLES);
+      settle_left <= 13'(SETTLE_CLOCKS);
+      current_valid <= 1'b0;
+    end else begin
+      if (settle_left != '0) settle_left <= settle_left - 13'd1;
+
+      if (read_last && saturated && range_active == RANGE_BYPASS)
+        settle_left <= 13'(SETTLE_CLOCKS);
+
+      if (read_last) begin
+        range_active <= range_next;
+        offset_active <= (offset_select == 2'd3) ? 2'd0 : offset_select;
+        tint_active <= tint_select;
+        if (range_next != range_active || offset_select != offset_active)
+          invalid_left <= 2'(INVALID_SAMPLES);
+        if (range_next == RANGE_BYPASS && range_active != RANGE_BYPASS)
+          settle_left <= 13'(SETTLE_CLOCKS);
+      end
+
+      if (sample_start) begin
+        current_valid <= (invalid_left == '0) && (settle_left == '0);
+        if (invalid_left != '0) invalid_left <= invalid_left - 2'd1;
+      end
+    end
+  end
+
+  // outputs from registers only, so the level shifters see no glitch
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset <= 1'b1;
+      integrate <= 1'b0;
+      select <= 1'b0;
+      bypass <= 1'b1;
+      div4 <= 1'b0;
+      div8 <= 1'b0;
+      div16 <= 1'b0;
+      div32 <= 1'b0;
+      add <= 1'b0;
+      subtract <= 1'b0;
+      sample_valid <= 1'b0;
+      sample_done <= 1'b0;
+    end else begin
+      // the last reset clock is a guard with both switches open
+      reset <= (phase == PHASE_RESET) && (count < 10'(RESET_CLOCKS - 1));
+      integrate <= (phase == PHASE_INTEGRATE);
+      select <= (phase == PHASE_READ);
+      bypass <= (range_active == RANGE_BYPASS);
+      div4 <= (range_active == RANGE_DIV4);
+      div8 <= (range_active == RANGE_DIV8);
+      div16 <= (range_active == RANGE_DIV16);
+      div32 <= (range_active == RANGE_DIV32);
+      add <= (offset_active == OFFSET_ADD);
+      subtract <= (offset_active == OFFSET_SUBTRACT);
+      sample_valid <= (phase == PHASE_READ) && current_valid;
+      sample_done <= read_last;
+    end
+  end
+
+endmodule

@@ -1,0 +1,136 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tupintegrator import measure
+from tupintegrator.posts import linearity, noise
+
+ROOT = str(Path(__file__).resolve().parents[1])
+
+
+def write_pairs(path, x, y):
+    # the layout that wrdata gives two vectors in a new plot: scale, x, scale, y
+    with open(path, "w") as handle:
+        for a, b in zip(x, y):
+            handle.write(f" {a:.8e} {a:.8e} {a:.8e} {b:.8e}\n")
+
+
+def run_post(module, folder, temp="27"):
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": temp, "PATH": "/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, "-m", module], capture_output=True, text=True, env=env,
+                            cwd=ROOT)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+# linearity
+
+def test_linearity_of_an_ideal_ramp(tmp_path):
+    current = np.linspace(-4e-6, 4e-6, 9)
+    slope = linearity.TINT / (linearity.CINT * linearity.DIVISION) * 0.98
+    write_pairs(tmp_path / "linearity.dat", current, 0.65 + slope * (current + 5.2e-6))
+    code, figures, _ = run_post("tupintegrator.posts.linearity", tmp_path)
+    assert code == 0
+    assert figures["nonlinearity_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_linearity_of_a_compressed_top_in_either_order(tmp_path):
+    current = np.linspace(-4e-6, 4e-6, 9)
+    col = 1.0 + 1.25e5 * current
+    col[-2] -= 0.02 * (col[-1] - col[0])
+    write_pairs(tmp_path / "linearity.dat", current[::-1], col[::-1])
+    code, figures, _ = run_post("tupintegrator.posts.linearity", tmp_path)
+    assert code == 0
+    assert figures["nonlinearity_pct"] == pytest.approx(2.0, rel=1e-4)
+
+
+def test_linearity_of_a_swapped_sign_shows_in_gain_error(tmp_path):
+    current = np.linspace(-4e-6, 4e-6, 9)
+    write_pairs(tmp_path / "linearity.dat", current, 1.0 - 1.25e5 * current)
+    code, figures, _ = run_post("tupintegrator.posts.linearity", tmp_path)
+    assert code == 0
+    assert figures["gain_error_pct"] == pytest.approx(-200.0)
+
+
+def test_linearity_fails_without_its_file(tmp_path):
+    code, figures, stderr = run_post("tupintegrator.posts.linearity", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "no such file" in stderr
+
+
+def test_linearity_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "linearity.dat").write_text(" 1.0 1.0 1.0\n 2.0 x 2.0 2.0\n")
+    code, figures, _ = run_post("tupintegrator.posts.linearity", tmp_path)
+    assert code != 0
+    assert figures == {}
+
+
+# noise
+
+def write_spectrum(path, freq, density):
+    with open(path, "w") as handle:
+        for f, d in zip(freq, density):
+            handle.write(f" {f:.8e} {d:.8e}\n")
+
+
+def white(density_a2_per_hz, freq):
+    return np.full_like(freq, math.sqrt(density_a2_per_hz))
+
+
+@pytest.mark.parametrize("louder", ["0", "9n"])
+def test_noise_takes_the_louder_level_either_way(tmp_path, louder):
+    freq = np.logspace(0, 9, 1801)
+    quiet, loud = 1e-28, 4e-28
+    for level, name in noise.LEVELS.items():
+        write_spectrum(tmp_path / name, freq, white(loud if level == louder else quiet, freq))
+    code, figures, _ = run_post("tupintegrator.posts.noise", tmp_path)
+    assert code == 0
+    window = math.sqrt(loud / (2 * noise.TINT))
+    reset = measure.reset_noise_current(noise.CINT, noise.TINT, 27.0)
+    assert figures[f"window_noise_{louder}_pa"] == pytest.approx(window * 1e12, rel=1e-2)
+    assert figures["input_noise_pa"] == pytest.approx(math.hypot(window, reset) * 1e12, rel=1e-2)
+
+
+def test_noise_reset_term_follows_temperature(tmp_path):
+    freq = np.logspace(0, 9, 181)
+    for name in noise.LEVELS.values():
+        write_spectrum(tmp_path / name, freq, white(1e-30, freq))
+    _, cold, _ = run_post("tupintegrator.posts.noise", tmp_path, temp="0")
+    _, hot, _ = run_post("tupintegrator.posts.noise", tmp_path, temp="70")
+    assert hot["reset_noise_pa"] / cold["reset_noise_pa"] == pytest.approx(math.sqrt(343.15 / 273.15), rel=1e-5)
+
+
+def test_noise_fails_with_a_level_missing(tmp_path):
+    freq = np.logspace(0, 9, 181)
+    write_spectrum(tmp_path / noise.LEVELS["0"], freq, white(1e-28, freq))
+    code, figures, stderr = run_post("tupintegrator.posts.noise", tmp_path)
+    assert code != 0
+    assert "input_noise_pa" not in figures
+
+
+def test_noise_fails_on_reversed_frequency(tmp_path):
+    freq = np.logspace(0, 9, 181)[::-1]
+    for name in noise.LEVELS.values():
+        write_spectrum(tmp_path / name, freq, white(1e-28, freq))
+    code, _, stderr = run_post("tupintegrator.posts.noise", tmp_path)
+    assert code != 0
+    assert "rise" in stderr
+
+
+def test_noise_fails_without_temperature(tmp_path):
+    freq = np.logspace(0, 9, 181)
+    for name in noise.LEVELS.values():
+        write_spectrum(tmp_path / name, freq, white(1e-28, freq))
+    result = subprocess.run([sys.executable, "-m", "tupintegrator.posts.noise"], capture_output=True,
+                            text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, cwd=ROOT)
+    assert result.returncode != 0
+    assert "SIGNOFF_TEMP" in result.stderr

@@ -1,0 +1,1 @@
+"""Measurement and fitting code of the tupintegrator channel."""
