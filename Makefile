@@ -20,11 +20,19 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-rtl: build/rtl/tia_sequencer.vvp
+rtl: build/rtl/tia_sequencer.vvp build/rtl/tia_sequencer_logic.spice
 
 build/rtl/tia_sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+# the transistor benches run the sequencer as XSPICE gates synthesised from the same RTL
+build/rtl/tia_sequencer.json: $(RTL) spice/tia_sequencer_logic.ys
+	@mkdir -p build/rtl
+	yosys -q -s spice/tia_sequencer_logic.ys
+
+build/rtl/tia_sequencer_logic.spice: build/rtl/tia_sequencer.json tupintegrator/xspice_logic.py
+	$(PYTHON) -m tupintegrator.xspice_logic $< tia_sequencer $@
 
 sim: all
 	signoff sim signoff/tupintegrator.toml system --corner tt

@@ -1,7 +1,7 @@
 tupintegrator linearity bench: division 32, tint 1 us, nine levels from -4 to +4 uA
 
 .include $ROOT/spice/tia_system.spice
-.options method=gear reltol=1e-4
+.options method=gear
 
 * supplies
 vdd vdd 0 {vdd}
@@ -12,9 +12,9 @@ vsolution solution 0 0
 celectrode elec solution 10p
 relectrode elec solution 1G
 
-* nine levels of 5 us each, after the sequencer has left its power-up range
-iin elec solution pwl(0 0 2.5u 0 3.5u -4u 10u -4u 11u -3u 15u -3u 16u -2u 20u -2u 21u -1u 25u -1u 26u 0
-+ 30u 0 31u 1u 35u 1u 36u 2u 40u 2u 41u 3u 45u 3u 46u 4u)
+* nine levels of 5 us each, once the sequencer has left its power-up range
+iin elec solution pwl(0 0 2.5u 0 3.5u -4u 10u -4u 11u -3u 15u -3u 16u -2u 20u -2u 21u -1u 25u -1u
++ 26u 0 30u 0 31u 1u 35u 1u 36u 2u 40u 2u 41u 3u 45u 3u 46u 4u)
 
 * references: offset in add mode at 5.2 uA, a quarter of it on the pin
 ibias ibias 0 1u
@@ -23,9 +23,7 @@ vreset_source vreset_source 0 0.65
 rreset_source vreset_source vreset 1k
 creset vreset 0 2p
 
-* 24 MHz clock and reset from the core logic
-vclock clock_source 0 pulse(0 {vdd_logic} 0 1n 1n {0.5/24e6 - 1n} {1/24e6})
-xclock clock clock_source vdd_logic 0 sg13g2_buf_2
+* reset from the core logic
 vrst rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
 xrst rst_n rst_source vdd_logic 0 sg13g2_buf_2
 
@@ -39,7 +37,7 @@ rtint0 tint0 0 10k
 rtint1 tint1 0 10k
 rsaturated saturated 0 10k
 
-xsystem vdd 0 vdd_logic elec col vreset ibias ioff clock rst_n
+xsystem vdd 0 vdd_logic elec col vreset ibias ioff rst_n
 + range0 range1 range2 offset0 offset1 tint0 tint1 saturated sample_valid sample_done tia_system
 
 * column line with its 10 uA source
@@ -49,14 +47,14 @@ rcol2 col1 col2 500
 ccol2 col2 0 0.5p
 rcol3 col2 col_end 500
 ccol3 col_end 0 0.5p
-xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
-xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
+xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
 icolumn column_bias 0 10u
 
 .control
 set num_threads=1
 save v(col) v(sample_done)
-tran 2n 55u 0 2n
+tran 20n 55u
 
 * the last sample read before each level ends
 let sample_period = 40 / 24e6
@@ -64,8 +62,8 @@ let levels = vector(9)
 let reads = vector(9)
 let level = 0
 while level < 9
-  let level_end = 14.8e-6 + 5e-6 * level
-  let rise = floor((level_end - 0.3e-6) / sample_period)
+  let level_end = 9.8e-6 + 5e-6 * level
+  let rise = floor((level_end - 0.4e-6) / sample_period)
   meas tran read$&level find v(col) when v(sample_done)=0.6 rise=$&rise
   let levels[level] = (level - 4) * 1e-6
   let reads[level] = read$&level

@@ -44,20 +44,23 @@ rcol2 col1 col2 500
 ccol2 col2 0 0.5p
 rcol3 col2 col_end 500
 ccol3 col_end 0 0.5p
-xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
-xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
+xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
 icolumn column_bias 0 10u
 
 .control
 set num_threads=1
 
-* no input and full scale of the range
-foreach level 0 9n
-  alter iin dc = $level
-  noise v(sense) iin dec 20 1 1g
-  setplot previous
-  wrdata noise_$level.dat onoise_spectrum
-  setplot previous
-end
+* no input
+alter iin dc = 0
+noise v(sense) iin dec 20 1 1g 1
+setplot previous
+wrdata noise_0.dat onoise_spectrum
+
+* full scale of the range
+alter iin dc = 9n
+noise v(sense) iin dec 20 1 1g 1
+setplot previous
+wrdata noise_9n.dat onoise_spectrum
 .endc
 .end

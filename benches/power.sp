@@ -1,7 +1,7 @@
 tupintegrator power bench: division 32, tint 1 us, +4 uA, offset add, selected
 
 .include $ROOT/spice/tia_system.spice
-.options method=gear reltol=1e-4
+.options method=gear
 
 * supplies
 vdd vdd 0 {vdd}
@@ -22,9 +22,7 @@ vreset_source vreset_source 0 0.65
 rreset_source vreset_source vreset 1k
 creset vreset 0 2p
 
-* 24 MHz clock and reset from the core logic
-vclock clock_source 0 pulse(0 {vdd_logic} 0 1n 1n {0.5/24e6 - 1n} {1/24e6})
-xclock clock clock_source vdd_logic 0 sg13g2_buf_2
+* reset from the core logic
 vrst rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
 xrst rst_n rst_source vdd_logic 0 sg13g2_buf_2
 
@@ -38,7 +36,7 @@ rtint0 tint0 0 10k
 rtint1 tint1 0 10k
 rsaturated saturated 0 10k
 
-xsystem vdd 0 vdd_logic elec col vreset ibias ioff clock rst_n
+xsystem vdd 0 vdd_logic elec col vreset ibias ioff rst_n
 + range0 range1 range2 offset0 offset1 tint0 tint1 saturated sample_valid sample_done tia_system
 
 * column line with its 10 uA source
@@ -48,14 +46,14 @@ rcol2 col1 col2 500
 ccol2 col2 0 0.5p
 rcol3 col2 col_end 500
 ccol3 col_end 0 0.5p
-xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
-xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
+xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
 icolumn column_bias 0 10u
 
 .control
 set num_threads=1
 save i(vdd) v(vdd) v(sample_done)
-tran 2n 14u 0 2n
+tran 20n 14u
 
 * one whole sample, from the end of one read to the end of the next
 meas tran sample_start when v(sample_done)=0.6 rise=6

@@ -1,7 +1,7 @@
 tupintegrator system bench: highest gain through the sequencer, 0, 3 and 6 nA
 
 .include $ROOT/spice/tia_system.spice
-.options method=gear reltol=1e-4
+.options method=gear
 
 * supplies
 vdd vdd 0 {vdd}
@@ -22,9 +22,7 @@ vreset_source vreset_source 0 1.85
 rreset_source vreset_source vreset 1k
 creset vreset 0 2p
 
-* 24 MHz clock and reset from the core logic
-vclock clock_source 0 pulse(0 {vdd_logic} 0 1n 1n {0.5/24e6 - 1n} {1/24e6})
-xclock clock clock_source vdd_logic 0 sg13g2_buf_2
+* reset from the core logic
 vrst rst_source 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
 xrst rst_n rst_source vdd_logic 0 sg13g2_buf_2
 
@@ -38,7 +36,7 @@ rtint0 tint0 vdd_logic 10k
 rtint1 tint1 vdd_logic 10k
 rsaturated saturated 0 10k
 
-xsystem vdd 0 vdd_logic elec col vreset ibias ioff clock rst_n
+xsystem vdd 0 vdd_logic elec col vreset ibias ioff rst_n
 + range0 range1 range2 offset0 offset1 tint0 tint1 saturated sample_valid sample_done tia_system
 
 * column line with its 10 uA source
@@ -48,14 +46,22 @@ rcol2 col1 col2 500
 ccol2 col2 0 0.5p
 rcol3 col2 col_end 500
 ccol3 col_end 0 0.5p
-xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
-xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
+xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
 icolumn column_bias 0 10u
 
 .control
 set num_threads=1
-save v(col) v(col_end) v(sample_done) v(elec)
-tran 5n 130u 0 5n
+save v(col) v(col_end) v(sample_done) v(elec) v(xsystem.integrate) v(vdd)
+tran 50n 130u
+
+* the integration windows that the channel saw, so a lost control edge cannot pass unseen
+let half_supply = v(vdd)[0] / 2
+meas tran window_1 trig v(xsystem.integrate) val=$&half_supply rise=1 targ v(xsystem.integrate) val=$&half_supply fall=1
+meas tran window_3 trig v(xsystem.integrate) val=$&half_supply rise=3 targ v(xsystem.integrate) val=$&half_supply fall=3
+meas tran window_5 trig v(xsystem.integrate) val=$&half_supply rise=5 targ v(xsystem.integrate) val=$&half_supply fall=5
+let window_error_ns = max(abs(vector(1) * 0 + window_1 - 25e-6), max(abs(window_3 - 25e-6), abs(window_5 - 25e-6))) * 1e9
+print window_error_ns
 
 * read at the end of samples 1, 3 and 5
 meas tran col_0 find v(col) when v(sample_done)=0.6 rise=1

@@ -11,10 +11,10 @@ module tia_sequencer #(
     input  logic [1:0] offset_select,
     input  logic [1:0] tint_select,
     input  logic       saturated,
-    output logic       reset,
+    output logic       reset_n,
     output logic       integrate,
     output logic       select,
-    output logic       bypass,
+    output logic       bypass_n,
     output logic       div4,
     output logic       div8,
     output logic       div16,
@@ -52,6 +52,7 @@ module tia_sequencer #(
   logic [12:0]  settle_left;
   logic         current_valid;
   logic [2:0]   range_next;
+  logic [1:0]   offset_next;
 
   // integration clocks at 24 MHz: 1, 5, 10 and 25 us
   always_comb begin
@@ -63,10 +64,11 @@ module tia_sequencer #(
     endcase
   end
 
-  // an unknown range code falls back to the lowest gain
+  // an unknown range code falls back to the lowest gain, and both offset modes at once to none
   always_comb begin
     if (range_select > RANGE_DIV32) range_next = RANGE_DIV32;
     else range_next = range_select;
+    offset_next = (offset_select == 2'd3) ? 2'd0 : offset_select;
   end
 
   // phase counter
@@ -98,7 +100,7 @@ module tia_sequencer #(
   wire sample_start = (phase == PHASE_RESET) && (count == '0);
   wire read_last = (phase == PHASE_READ) && (count == 10'(READ_CLOCKS - 1));
 
-  // settings change only at a sample boundary
+  // settings are taken at the start of every sample, the first one after reset included
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       range_active <= RANGE_BYPASS;
@@ -113,30 +115,34 @@ module tia_sequencer #(
       if (read_last && saturated && range_active == RANGE_BYPASS)
         settle_left <= 13'(SETTLE_CLOCKS);
 
-      if (read_last) begin
+      if (sample_start) begin
         range_active <= range_next;
-        offset_active <= (offset_select == 2'd3) ? 2'd0 : offset_select;
+        offset_active <= offset_next;
         tint_active <= tint_select;
-        if (range_next != range_active || offset_select != offset_active)
-          invalid_left <= 2'(INVALID_SAMPLES);
+
+        if (range_next != range_active || offset_next != offset_active) begin
+          current_valid <= 1'b0;
+          invalid_left <= 2'(INVALID_SAMPLES - 1);
+        end else begin
+          current_valid <= (invalid_left == '0) && (settle_left == '0);
+          if (invalid_left != '0) invalid_left <= invalid_left - 2'd1;
+        end
+
         if (range_next == RANGE_BYPASS && range_active != RANGE_BYPASS)
           settle_left <= 13'(SETTLE_CLOCKS);
-      end
-
-      if (sample_start) begin
-        current_valid <= (invalid_left == '0) && (settle_left == '0);
-        if (invalid_left != '0) invalid_left <= invalid_left - 2'd1;
       end
     end
   end
 
-  // outputs from registers only, so the level shifters see no glitch
+  // Outputs come from registers only, so the level shifters see no glitch. Reset and bypass are
+  // active low, so a sequencer whose outputs are all low (held in reset or unpowered) parks the
+  // channel in reset at the highest gain.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      reset <= 1'b1;
+      reset_n <= 1'b0;
       integrate <= 1'b0;
       select <= 1'b0;
-      bypass <= 1'b1;
+      bypass_n <= 1'b0;
       div4 <= 1'b0;
       div8 <= 1'b0;
       div16 <= 1'b0;
@@ -147,10 +153,10 @@ module tia_sequencer #(
       sample_done <= 1'b0;
     end else begin
       // the last reset clock is a guard with both switches open
-      reset <= (phase == PHASE_RESET) && (count < 10'(RESET_CLOCKS - 1));
+      reset_n <= !((phase == PHASE_RESET) && (count < 10'(RESET_CLOCKS - 1)));
       integrate <= (phase == PHASE_INTEGRATE);
       select <= (phase == PHASE_READ);
-      bypass <= (range_active == RANGE_BYPASS);
+      bypass_n <= (range_active != RANGE_BYPASS);
       div4 <= (range_active == RANGE_DIV4);
       div8 <= (range_active == RANGE_DIV8);
       div16 <= (range_active == RANGE_DIV16);

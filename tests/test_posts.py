@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tupintegrator import measure
-from tupintegrator.posts import linearity, noise
+from tupintegrator.posts import linearity, noise, overload
 
 ROOT = str(Path(__file__).resolve().parents[1])
 
@@ -134,3 +134,42 @@ def test_noise_fails_without_temperature(tmp_path):
                             text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, cwd=ROOT)
     assert result.returncode != 0
     assert "SIGNOFF_TEMP" in result.stderr
+
+
+# overload recovery
+
+def write_wave(path, time, value):
+    with open(path, "w") as handle:
+        for t, v in zip(time, value):
+            handle.write(f" {t:.10e} {v:.10e}\n")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overload_recovery_of_an_exponential_either_sign(tmp_path, sign):
+    time = np.linspace(0, 1.2e-3, 120001)
+    sample_end = overload.SAMPLE * overload.SPIKE_SAMPLE
+    tau = 50e-6
+    kick = np.where(time < sample_end, 0.0, 0.1 * np.exp(-(time - sample_end) / tau))
+    write_wave(tmp_path / "overload.dat", time, 0.7 + sign * kick)
+    code, figures, _ = run_post("tupintegrator.posts.overload", tmp_path)
+    assert code == 0
+    assert figures["bias_v"] == pytest.approx(0.7)
+    assert figures["deviation_mv"] == pytest.approx(100.0, rel=1e-3)
+    # from 100 mV down to 1 mV takes tau * ln(100)
+    assert figures["recovery_us"] == pytest.approx(tau * math.log(100) * 1e6, rel=1e-3)
+
+
+def test_overload_fails_when_the_electrode_never_recovers(tmp_path):
+    time = np.linspace(0, 1.2e-3, 1201)
+    elec = np.where(time < 60e-6, 0.7, 0.8)
+    write_wave(tmp_path / "overload.dat", time, elec)
+    code, figures, stderr = run_post("tupintegrator.posts.overload", tmp_path)
+    assert code != 0
+    assert "never settles" in stderr
+
+
+def test_overload_fails_on_a_short_waveform(tmp_path):
+    time = np.linspace(0, 5e-6, 11)
+    write_wave(tmp_path / "overload.dat", time, np.full_like(time, 0.7))
+    code, _, stderr = run_post("tupintegrator.posts.overload", tmp_path)
+    assert code != 0

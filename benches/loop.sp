@@ -1,0 +1,158 @@
+tupintegrator booster loop bench: loop gain at the break between boost and gate, every range at its ends and zero
+
+.options method=gear
+
+* supplies
+vdd vdd 0 {vdd}
+
+* electrode: 10 pF in parallel with 1 Gohm to the solution
+vsolution solution 0 0
+celectrode elec solution 10p
+relectrode elec solution 1G
+iin elec solution dc 0
+
+* references
+ibias ibias 0 1u
+ioff ioff 0 dc 0
+vreset_source vreset_source 0 dc 0.65
+rreset_source vreset_source vreset 1k
+creset vreset 0 2p
+
+* range and offset lines, set for each case below
+vbypass bypass_source 0 dc 0
+rbypass bypass_source bypass 1k
+vdiv4 div4_source 0 dc 0
+rdiv4 div4_source div4 1k
+vdiv8 div8_source 0 dc 0
+rdiv8 div8_source div8 1k
+vdiv16 div16_source 0 dc 0
+rdiv16 div16_source div16 1k
+vdiv32 div32_source 0 dc 0
+rdiv32 div32_source div32 1k
+vadd add_source 0 dc 0
+radd add_source add 1k
+rsubtract subtract 0 1k
+
+* between samples: the current is dumped to vreset, the node is held in reset, the readout is idle
+vhigh high 0 {vdd}
+rreset high reset 1k
+rintegrate integrate 0 1k
+rselect select 0 1k
+
+* the channel's blocks, with the booster loop broken between boost and gate
+xinput vdd 0 elec drain boost gate ibias bypass bypass_b tia_input
+vprobe gate boost dc 0 ac 0
+iprobe 0 gate dc 0 ac 0
+xmirror vdd 0 drain iout bypass bypass_b div4 div4_b div8 div8_b div16 div16_b
++ div32 div32_b tia_mirror
+xoffset vdd 0 elec ioff add add_b subtract subtract_b tia_offset
+xintegrator vdd 0 iout node vreset reset reset_b integrate integrate_b tia_integrator
+xreadout vdd 0 node col select select_b tia_readout
+
+* local complements
+xinv_bypass vdd 0 bypass bypass_b tia_inverter
+xinv_div4 vdd 0 div4 div4_b tia_inverter
+xinv_div8 vdd 0 div8 div8_b tia_inverter
+xinv_div16 vdd 0 div16 div16_b tia_inverter
+xinv_div32 vdd 0 div32 div32_b tia_inverter
+xinv_add vdd 0 add add_b tia_inverter
+xinv_subtract vdd 0 subtract subtract_b tia_inverter
+xinv_reset vdd 0 reset reset_b tia_inverter
+xinv_integrate vdd 0 integrate integrate_b tia_inverter
+xinv_select vdd 0 select select_b tia_inverter
+
+* estimated wire loads
+cwire_elec elec 0 5f
+cwire_gate gate 0 2f
+cwire_drain drain 0 1.5f
+cwire_iout iout 0 1f
+cwire_node node 0 1.5f
+cwire_col col 0 5f
+
+* column line with its 10 uA source
+rcol1 col col1 500
+ccol1 col1 0 0.5p
+rcol2 col1 col2 500
+ccol2 col2 0 0.5p
+rcol3 col2 col_end 500
+ccol3 col_end 0 0.5p
+xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
+xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
+icolumn column_bias 0 10u
+
+.control
+set num_threads=1
+save v(gate) v(elec) v(vdd) i(vprobe)
+op
+set supply_plot = $curplot
+
+* operating points, offset off in bypass and in add mode elsewhere
+* the case vectors are kept in the const plot, because every analysis can read it
+setplot const
+let supply = {$supply_plot}.v(vdd)
+compose case_bypass values 1 1 0 0 0 0 0 0 0 0 0 0 0 0
+compose case_range values 0 0 4 4 4 8 8 8 16 16 16 32 32 32
+* negative entries are in parentheses, because compose reads '9n -0.5u' as a difference
+compose case_iin values 0 9n (-0.5u) 0 0.5u (-1u) 0 1u (-2u) 0 2u (-4u) 0 4u
+compose case_ioff values 0 0 0.1625u 0.1625u 0.1625u 0.325u 0.325u 0.325u 0.65u 0.65u 0.65u 1.3u 1.3u 1.3u
+let index = 0
+foreach case bypass_zero bypass_full r4_neg r4_zero r4_pos r8_neg r8_zero r8_pos r16_neg r16_zero r16_pos r32_neg r32_zero r32_pos
+
+  * range, offset and input
+  let bypass_level = supply * case_bypass[index]
+  let add_level = supply * (1 - case_bypass[index])
+  let div4_level = supply * (case_range[index] eq 4)
+  let div8_level = supply * (case_range[index] eq 8)
+  let div16_level = supply * (case_range[index] eq 16)
+  let div32_level = supply * (case_range[index] eq 32)
+  let reset_level = 0.65 + 1.2 * case_bypass[index]
+  let iin_level = case_iin[index]
+  let ioff_level = case_ioff[index]
+  alter vbypass dc=$&bypass_level
+  alter vadd dc=$&add_level
+  alter vdiv4 dc=$&div4_level
+  alter vdiv8 dc=$&div8_level
+  alter vdiv16 dc=$&div16_level
+  alter vdiv32 dc=$&div32_level
+  alter vreset_source dc=$&reset_level
+  alter iin dc=$&iin_level
+  alter ioff dc=$&ioff_level
+
+  * bias check
+  op
+  let electrode_level = v(elec)
+  let gate_level = v(gate)
+  echo case $case electrode $&electrode_level gate $&gate_level
+  set valid = 0
+  if electrode_level > 0.4 & electrode_level < 1.0 & gate_level > electrode_level
+    set valid = 1
+  end
+
+  * voltage injection, then current injection
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 10 100 300meg
+  set voltage_plot = $curplot
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 10 100 300meg
+
+  * loop gain T from both injections, closed loop 1/(1+T)
+  let vx1 = {$voltage_plot}.v(gate)
+  let iv1 = {$voltage_plot}.i(vprobe)
+  let vx2 = v(gate)
+  let iv2 = i(vprobe)
+  let loop_gain = -1 / (1 - 1 / (2 * (iv1 * vx2 - vx1 * iv2) + vx1 + iv2))
+
+  * a case whose operating point is off its bias writes no file, so the post step fails
+  set file = loop_{$case}.dat
+  if $valid eq 1
+    wrdata $file loop_gain
+  else
+    echo case $case has no valid operating point
+  end
+  setplot const
+  let index = index + 1
+end
+.endc
+.end

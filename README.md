@@ -1,0 +1,67 @@
+# tupintegrator
+
+tupintegrator is one integrating transimpedance channel for a high-density electrochemical
+microelectrode array, in IHP SG13G2 on sg13_hv MOS at 3.0 to 3.6 V and 0 to 70 °C. It gives
+0.1 mV/pA at its highest gain (tint 25 µs, bypass) and a ±4 µA bipolar range at 600 kS/s
+(tint 1 µs, division 32), for fast-scan cyclic voltammetry and single-vesicle amperometry.
+The transimpedance is tint / (Cint × div).
+
+A regulated cascode holds the electrode at its bias while its common-gate device M2 passes the
+electrode current. A cascoded PMOS mirror divides that current by 4, 8, 16 or 32 (or is bypassed),
+a bipolar offset current is added at the electrode for bipolar ranges, and the result is integrated
+on a 250 fF cap_cmim that a source follower puts on a shared column line. A SystemVerilog sequencer
+in the 1.2 V core logic runs reset, integrate and read through level shifters.
+
+```
+                    vdd                          vdd
+                     |                            |
+          ioff -> [tia_offset]            [tia_mirror] div 4/8/16/32 or bypass
+                     |                       ^    |
+ electrode -- elec --+-- M2 (drain) ---------+    | iout
+   10 pF || 1 GOhm   |    ^ gate                  v
+                     +-> booster         [tia_integrator] -- node -- [tia_readout] -- col
+                        [tia_input]        250 fF MIM, reset to vreset        follower, select
+                                                 ^
+ clk -> [tia_sequencer] -> sg13g2_buf_2 -> [tia_level_shifter] -> reset, integrate, select, range, offset
+```
+
+## Results
+
+Figures from `signoff run signoff/tupintegrator.toml` on the schematics (transistor level, with
+estimated wire loads), no layout extracted yet. Rows that are not met or not built yet are listed
+in [signoff/pending](signoff/pending).
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine of this project's kind (Debian with the IHP
+SG13G2 kit in `$PDK_ROOT`, ngspice, xschem, Icarus Verilog and Yosys):
+
+```
+bash .ci/run        # installs what the project uses, builds everything, runs the tests and signoff
+make sim            # the main job: the whole channel with its sequencer at the typical corner
+```
+
+`make test` is the test command that `.ci/run` calls: pytest, then `signoff run` on each
+configuration in signoff/, then the pending list.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last
+line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
+pending list, which CI prints after the run. The locked rows of the specification are in
+signoff/tupintegrator.limits.toml, copied unchanged from the lock.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| xschem/ | leaf schematics, netlisted by `make` into build/xschem/ |
+| spice/ | `tia_channel` and `tia_system`, hand-written SPICE above the leaves |
+| benches/ | one ngspice deck for each row |
+| rtl/ | the sequencer |
+| tupintegrator/ | measurement code, and the post steps of the benches |
+| tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| doc/ | the design review, the design notes and the datasheet |
