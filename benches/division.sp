@@ -1,16 +1,17 @@
 tupintegrator division bench: division 32 at 1 uA, divided current read at the vreset source
 
 .include $ROOT/spice/tia_channel.spice
+.include $ROOT/benches/column_line.spice
 .options method=gear
 
-* supplies, ramped so that the run starts from an all-zero operating point
-vdd vdd 0 pwl(0 0 5u {vdd})
+* supplies
+vdd vdd 0 {vdd}
 
 * electrode: 10 pF in parallel with 1 Gohm to the solution
 vsolution solution 0 0
 celectrode elec solution 10p
 relectrode elec solution 1G
-iin elec solution pwl(0 0 6u 0 7u 1u)
+iin elec solution 1u
 
 * references
 ibias ibias 0 1u
@@ -37,29 +38,21 @@ xdut vdd 0 elec col vreset ibias ioff bypass div4 div8 div16 div32
 + add subtract reset integrate select tia_channel
 
 * column line with its 10 uA source
-rcol1 col col1 500
-ccol1 col1 0 0.5p
-rcol2 col1 col2 500
-ccol2 col2 0 0.5p
-rcol3 col2 col_end 500
-ccol3 col_end 0 0.5p
-xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-icolumn column_bias 0 10u
+xcolumn col vdd column_line
 
 .control
 set num_threads=1
 save v(elec) i(vreset_source)
-tran 10n 30u 0 50n
+tran 10n 6u
 
-* average over the last 10 us, after the loop and the mirror gate have settled
+* average over the last 4 us
 let last = length(time) - 1
 let finish = time[last]
-meas tran electrode_average avg v(elec) from=20u to=30u
-meas tran output_average avg i(vreset_source) from=20u to=30u
+meas tran electrode_average avg v(elec) from=2u to=6u
+meas tran output_average avg i(vreset_source) from=2u to=6u
 
 * avg returns 0 over a window past the end, so both checks are needed
-if (finish < 29.9u)
+if (finish < 5.9u)
   echo "division: transient stopped at $&finish"
 else
   let input_current = 1u + electrode_average / 1G

@@ -1,6 +1,7 @@
 tupintegrator electrode step bench: division 32, offset add, 0 to +4 uA and 0 to -4 uA with 1 us edges
 
 .include $ROOT/spice/tia_channel.spice
+.include $ROOT/benches/column_line.spice
 .options method=gear
 
 * supplies
@@ -43,15 +44,7 @@ xdut vdd 0 elec col vreset ibias ioff bypass div4 div8 div16 div32 add subtract
 + reset integrate select tia_channel
 
 * column line with its 10 uA source
-rcol1 col col1 500
-ccol1 col1 0 0.5p
-rcol2 col1 col2 500
-ccol2 col2 0 0.5p
-rcol3 col2 col_end 500
-ccol3 col_end 0 0.5p
-xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-icolumn column_bias 0 10u
+xcolumn col vdd column_line
 
 .control
 set num_threads=1

@@ -1,5 +1,7 @@
 tupintegrator booster loop bench: loop gain at the break between boost and gate, every range at its ends and zero
 
+.include $ROOT/benches/column_line.spice
+
 .options method=gear
 
 * supplies
@@ -70,15 +72,7 @@ cwire_node node 0 1.5f
 cwire_col col 0 5f
 
 * column line with its 10 uA source
-rcol1 col col1 500
-ccol1 col1 0 0.5p
-rcol2 col1 col2 500
-ccol2 col2 0 0.5p
-rcol3 col2 col_end 500
-ccol3 col_end 0 0.5p
-xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-icolumn column_bias 0 10u
+xcolumn col vdd column_line
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 tupintegrator power bench: division 32, tint 1 us, +4 uA, offset add, selected
 
 .include $ROOT/spice/tia_system.spice
+.include $ROOT/benches/column_line.spice
 .options method=gear
 
 * supplies
@@ -40,15 +41,7 @@ xsystem vdd 0 vdd_logic elec col vreset ibias ioff rst_n
 + range0 range1 range2 offset0 offset1 tint0 tint1 saturated sample_valid sample_done tia_system
 
 * column line with its 10 uA source
-rcol1 col col1 500
-ccol1 col1 0 0.5p
-rcol2 col1 col2 500
-ccol2 col2 0 0.5p
-rcol3 col2 col_end 500
-ccol3 col_end 0 0.5p
-xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-icolumn column_bias 0 10u
+xcolumn col vdd column_line
 
 .control
 set num_threads=1

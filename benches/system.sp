@@ -1,6 +1,7 @@
 tupintegrator system bench: highest gain through the sequencer, 0, 3 and 6 nA
 
 .include $ROOT/spice/tia_system.spice
+.include $ROOT/benches/column_line.spice
 .options method=gear
 
 * supplies
@@ -40,19 +41,11 @@ xsystem vdd 0 vdd_logic elec col vreset ibias ioff rst_n
 + range0 range1 range2 offset0 offset1 tint0 tint1 saturated sample_valid sample_done tia_system
 
 * column line with its 10 uA source
-rcol1 col col1 500
-ccol1 col1 0 0.5p
-rcol2 col1 col2 500
-ccol2 col2 0 0.5p
-rcol3 col2 col_end 500
-ccol3 col_end 0 0.5p
-xcolumn_source col_end column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-xcolumn_mirror column_bias column_bias vdd vdd sg13_hv_pmos w=40u l=2u ng=4 m=1
-icolumn column_bias 0 10u
+xcolumn col vdd column_line
 
 .control
 set num_threads=1
-save v(col) v(col_end) v(sample_done) v(elec) v(xsystem.integrate) v(vdd)
+save v(col) v(sample_done) v(elec) v(xsystem.integrate) v(vdd)
 tran 50n 130u
 
 * the integration windows that the channel saw, so a lost control edge cannot pass unseen

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tupintegrator import measure
-from tupintegrator.posts import linearity, noise, overload
+from tupintegrator.posts import electrode_step, linearity, loop, noise, overload
 
 ROOT = str(Path(__file__).resolve().parents[1])
 
@@ -173,3 +173,79 @@ def test_overload_fails_on_a_short_waveform(tmp_path):
     write_wave(tmp_path / "overload.dat", time, np.full_like(time, 0.7))
     code, _, stderr = run_post("tupintegrator.posts.overload", tmp_path)
     assert code != 0
+
+
+# booster loop
+
+def write_loop(path, freq, gain):
+    with open(path, "w") as handle:
+        for f, g in zip(freq, gain):
+            handle.write(f" {f:.8e} {g.real:.8e} {g.imag:.8e}\n")
+
+
+def two_pole(freq, dc_gain, pole1, pole2):
+    s = 2j * np.pi * freq
+    return dc_gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+@pytest.mark.parametrize("worst", [0, len(loop.CASES) - 1, 5])
+def test_loop_reports_the_worst_case_wherever_it_is(tmp_path, worst):
+    freq = np.logspace(2, 8.5, 651)
+    for index, case in enumerate(loop.CASES):
+        # a second pole four times above crossover gives about 76 degrees, at crossover about 52
+        pole2 = 1e6 if index == worst else 4e6
+        write_loop(tmp_path / f"loop_{case}.dat", freq, two_pole(freq, 1000.0, 1e3, pole2))
+    code, figures, _ = run_post("tupintegrator.posts.loop", tmp_path)
+    assert code == 0
+    assert figures["worst_case_index"] == worst
+    assert figures["phase_margin_deg"] == pytest.approx(figures[f"margin_{loop.CASES[worst]}_deg"])
+    assert 51 < figures["phase_margin_deg"] < 52
+
+
+def test_loop_fails_when_a_case_is_missing(tmp_path):
+    freq = np.logspace(2, 8.5, 651)
+    for case in loop.CASES[1:]:
+        write_loop(tmp_path / f"loop_{case}.dat", freq, two_pole(freq, 1000.0, 1e3, 4e6))
+    code, figures, stderr = run_post("tupintegrator.posts.loop", tmp_path)
+    assert code != 0
+    assert "phase_margin_deg" not in figures
+    assert "no such file" in stderr
+
+
+def test_loop_fails_on_an_unstable_sign(tmp_path):
+    freq = np.logspace(2, 8.5, 651)
+    for case in loop.CASES:
+        write_loop(tmp_path / f"loop_{case}.dat", freq, -two_pole(freq, 1000.0, 1e3, 4e6))
+    code, _, stderr = run_post("tupintegrator.posts.loop", tmp_path)
+    assert code != 0
+    assert "negative-feedback" in stderr
+
+
+# electrode step
+
+def step_wave(time, bias, kicks):
+    elec = np.full_like(time, bias)
+    for (start, _), (height, tau) in zip(electrode_step.STEPS.values(), kicks):
+        after = time >= start
+        elec[after] += height * np.exp(-(time[after] - start) / tau)
+    return elec
+
+
+@pytest.mark.parametrize("kicks", [((4e-3, 0.3e-6), (-8e-3, 0.5e-6)), ((8e-3, 0.5e-6), (-4e-3, 0.3e-6))])
+def test_electrode_step_takes_the_worse_step_either_order(tmp_path, kicks):
+    time = np.linspace(0, 66e-6, 132001)
+    write_wave(tmp_path / "electrode_step.dat", time, step_wave(time, 0.65, kicks))
+    code, figures, _ = run_post("tupintegrator.posts.electrode_step", tmp_path)
+    assert code == 0
+    assert figures["deviation_mv"] == pytest.approx(8.0, rel=1e-3)
+    # 8 mV falling to 1 mV takes tau * ln(8) with tau 0.5 us
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(8), rel=1e-3)
+    assert figures["bias_rise_v"] == pytest.approx(0.65)
+
+
+def test_electrode_step_fails_on_a_short_waveform(tmp_path):
+    time = np.linspace(0, 60e-6, 6001)
+    write_wave(tmp_path / "electrode_step.dat", time, np.full_like(time, 0.65))
+    code, figures, stderr = run_post("tupintegrator.posts.electrode_step", tmp_path)
+    assert code != 0
+    assert "does not cover" in stderr

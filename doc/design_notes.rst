@@ -1,0 +1,128 @@
+Design notes
+============
+
+Each note is a failure met while the first transistor cut was designed, with its cause and the fix.
+Figures come from schematic simulations (transistor level, estimated wire loads) at the corner named.
+
+Regulated-cascode input (tia_input)
+-----------------------------------
+
+Slow booster channel
+   A booster of L 8 µm, chosen for lower flicker noise, cut the margin at R32 and +FS to 13 to 26°,
+   because the slow channel of a long device adds phase near the 8 MHz crossover. L is 2 µm.
+
+Compensation zero over corners
+   An rhigh series resistor (−2300 ppm/K, ±25 % over corners) moved the zero far enough to squeeze
+   the margin at both ends of the ranges. The resistor is rppd.
+
+Falling step too slow at ss_cold
+   With a compensation time constant of 0.50 µs the 0 to −4 µA step settled in 2.13 µs at ss_cold.
+   Cc 1.27 pF with Rc 308 kΩ (0.39 µs) gives 1.86 µs.
+
+Floor device in the signal path
+   A floor driven from a replica of M2 conducted in normal operation and cut the booster gain to
+   35 dB. The floor is now a weak follower from the cascode bias, active outside bypass only.
+
+Shunt capacitance on the compensated node
+   The bypass gain-limiting resistor loaded the compensated node with its own capacitance in the
+   divided ranges. Its switch is now on the `boost` side.
+
+Ceiling clamped early
+   The bypass ceiling PMOS with its body at vdd clamped at 1.84 V because of body effect. It has its
+   own n-well tied to `boost`.
+
+Bypass loop unstable at full booster gain
+   With the whole booster gain the bypass loop had two poles of similar frequency. A 0.9 MΩ shunt
+   lowers the gain to 20 to 27 dB, so the electrode pole dominates.
+
+Ceiling active at full scale
+   At tt with 9 nA in bypass M2's gate sat on the ceiling (1.32 V), the electrode fell 4.4 mV below
+   its bias and the noise estimate at 9 nA rose to 7.5 pA rms against 3.9 pA at zero input. The
+   ceiling is being moved above the full-scale gate voltage at every corner.
+
+Division mirror and offset (tia_mirror, tia_offset)
+---------------------------------------------------
+
+PMOS switch at M2's drain
+   A PMOS between `drain` and the mirror gate leaked 11 to 22 pA into `drain` in bypass at ff_hot,
+   because it sat at Vsg = 0, and at W 2 µm, L 2 µm it could pass only about 8 µA through body
+   effect. It is an NMOS of W 1 µm, L 0.45 µm driven by bypass_b, which leaks a few fA.
+
+Gate-induced leakage of the output cascode
+   With its gate at vdd in bypass the output cascode put 7.8 pA into `out` at ff_hot with the node at
+   0.85 V. An NMOS in series with the output, off in bypass, leaves fA. It costs top headroom, which
+   is 1.97 V at ss_cold.
+
+Bypass node capacitance
+   A bypass transmission gate and W 2 µm switches put 5.5 fF on the bypass node. One small NMOS
+   (it carries at most 10 nA) and W 1 µm switches give 2.8 fF.
+
+Offset matching
+   Add-path units of 8 µm² gave σ of 2.3 % and 4.6 % at 1.3 µA and 0.16 µA. The units are W 4 µm,
+   L 8 µm (32 µm²).
+
+Integrator and readout (tia_integrator, tia_readout)
+----------------------------------------------------
+
+PMOS select switch
+   A PMOS-only select switch, whose well sits at vdd, reached about 15 kΩ through body effect at a
+   1.5 V column and gave a gain of 0.48 at a 0.65 V node. It is a transmission gate.
+
+Transmission gate sizing
+   With the PMOS twice the NMOS width the conductance rose in a hump near 1.5 V and the readout gain
+   changed by 1.06 % over the window. PMOS 30 µm and NMOS 6 µm give 0.13 %.
+
+Follower tail
+   A 5/0.4 follower left a 20 ns tail, so the 1 V step took 244 ns at tt and 248 ns at ff_hot.
+   The follower is 12/0.4 (224 and 228 ns), which also brings |Vgs| to 0.81 V at ss_cold.
+
+Floating follower source
+   While deselected the follower's source floated, so the charge that its gate returned to the node
+   at the next read depended on the previous sample. A clamp to vss on select_b fixes the state. The
+   cost is a constant read pedestal of about +50 mV in the divided ranges and +132 mV in bypass at tt.
+
+Off-switch leakage at 70 °C (open)
+   Gate-induced leakage in the off PMOS halves of the reset and dump switches puts 1.2 pA on the node
+   at ff_hot with the node at 0.85 V. They are at the kit's minimum hv width already.
+
+Simulation of the whole channel
+-------------------------------
+
+False operating point at picoamperes
+   With ngspice's default gmin of 1e-12 S every junction carries picoamperes, and the noise bench
+   converged to a point with −3.5 nA through the reset switch where 9.67 nA was right. Nodes between
+   open switches in bypass also had no DC path. Every bench now runs with gmin 1e-15 S and a
+   1e15 Ω shunt on each node (1 fA at 1 V), and the operating point converges in dynamic gmin stepping.
+
+Lost control edges in co-simulation
+   The sequencer first ran in Icarus through d_cosim. The co-simulation cannot step back when the
+   analog solver rejects a time point, so every rejected step across a clock edge printed a time
+   reversal error, and an output edge in such a step would have been lost. The benches now run the
+   sequencer as XSPICE gates and flip-flops that Yosys synthesises from the same RTL
+   (spice/tia_sequencer_logic.ys and tupintegrator/xspice_logic.py), which step back with the circuit.
+
+Analog clock
+   A 24 MHz clock through a kit buffer forced two time steps every 42 ns and took 12 ms a step, so
+   a 130 µs system run would have taken 45 minutes. The clock reaches only the sequencer's gates and
+   stays digital.
+
+Power-up from a supply ramp
+   Ramping the supplies from zero stopped with 'timestep too small' at the electrode near 1.5 V of
+   vdd, and the logic's all-zero state left the channel with no range selected. The benches start
+   from the DC operating point instead. The sequencer drives reset and bypass active low, so a
+   sequencer whose outputs are all low (held in reset or unpowered) parks the channel in reset at the
+   highest gain, which is also the state that the operating point finds.
+
+Level-shifter latch with a tight reltol
+   With reltol 1e-4 the latch of a level shifter stopped the transient with 'timestep too small' at
+   its first switching. The default reltol of 1e-3 runs the whole system bench, and the figures of
+   the two settings agreed to 1e-5 where both ran.
+
+Settings taken late
+   The sequencer first took range, offset and tint at the end of a read, so the first sample after
+   reset ran at 25 µs in bypass whatever was asked. It takes them at the start of every sample,
+   the first included.
+
+Linearity read windows
+   The first linearity deck read each level 5 µs late, inside the next level. The read times follow
+   the levels of the input now.
