@@ -64,6 +64,24 @@ Offset matching
 Integrator and readout (tia_integrator, tia_readout)
 ----------------------------------------------------
 
+Transimpedance low at ss_cold (open, three attempts)
+   The whole-system bench reads 0.0937 mV/pA at tt, 0.0791 at ss_cold (under the locked 0.08) and
+   0.1033 at ff_hot. The step from 0 to 3 nA is smaller than the step from 3 to 6 nA, by 6.5 % at tt
+   and 19 % at ss_cold, while the upper step gives the expected 0.0968 and 0.0872. Attempts, each a
+   scratch run of the system bench:
+
+   1. Bypass vreset lowered from 1.85 V to 1.72 V, to rule out the column source's headroom: tt
+      0.0937, ss_cold 0.0790, no change.
+   2. Follower source clamp removed: tt 0.0955 and the compression of the lower step 2.5 %. The
+      clamp is the main cause. While deselected it holds the follower's source and well at vss, so
+      its gate sits in accumulation and adds a capacitance that changes with the node voltage.
+   3. Clamp replaced by a keep-alive current from four 0.3/10 PMOS in series on `select`: the
+      transient stopped with 'timestep too small' at the electrode at the first deselect, at tt and
+      at ss_cold, so it was not taken.
+
+   The row stays on the pending list. The next step is a biased follower during hold, from a bias
+   that tia_input exports, so that the gate stays in inversion in both phases.
+
 PMOS select switch
    A PMOS-only select switch, whose well sits at vdd, reached about 15 kΩ through body effect at a
    1.5 V column and gave a gain of 0.48 at a 0.65 V node. It is a transmission gate.

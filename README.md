@@ -27,11 +27,27 @@ in the 1.2 V core logic runs reset, integrate and read through level shifters.
 
 ## Results
 
-Figures from `signoff run signoff/tupintegrator.toml` on the schematics (transistor level, with
-estimated wire loads), no layout extracted yet. Rows that are not met or not built yet are listed
-in [signoff/pending](signoff/pending).
+Figures from one `signoff run signoff/tupintegrator.toml` of this revision, on the schematics
+(transistor level with estimated wire loads, no layout extracted yet), at the corners tt (3.3 V,
+27 °C), ss_cold (3.0 V, 0 °C, wcs passives) and ff_hot (3.6 V, 70 °C, bcs passives). The bench
+that makes each figure is named in parentheses. Rows that are not met or not built yet are listed
+in [signoff/pending](signoff/pending), which CI prints.
 
-RESULTS_TABLE
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| transimpedance, typical (system) | 0.09 to 0.11 mV/pA | 0.0937 | (tt only) | met |
+| transimpedance, every corner (system) | 0.08 to 0.12 mV/pA | 0.0937 | 0.0791 at ss_cold | missed, pending |
+| input noise estimate (noise) | at most 6 pA rms | 7.63 | 7.89 at ff_hot | missed, pending |
+| input noise, stretch | at most 3 pA rms | 7.63 | 7.89 at ff_hot | stretch, not met |
+| endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.033 | 0.046 at ss_cold | met |
+| gain error, R32 (linearity) | reported | −4.8 % | −13.1 % at ss_cold, +5.1 % at ff_hot | reported |
+| electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 5.30 | 5.83 at ff_hot | met |
+| electrode settling to 1 mV (electrode_step) | at most 2 µs | 1.73 | 1.86 at ss_cold | met |
+| booster phase margin (loop) | at least 45° | 59.6 | 53.8 at ff_hot | met |
+| division-32 ratio, mean ± 3σ of 30 samples (division) | within ±6 % | −2.60 to +2.70 | (tt only) | met |
+| power, R32 at +4 µA (power) | at most 150 µW | 98.8 | (tt only) | met |
+| overload recovery, own row (overload) | at most 200 µs | 11.2 | 27.9 at ff_hot | met |
+| model agreement, sequencer bench and reset, flow slack and routing | see the limits file | | | not built, pending |
 
 ## Set-up
 
