@@ -23,7 +23,7 @@ rreset_source vreset_source vreset 1k
 creset vreset 0 2p
 
 * sequencer phases at 24 MHz: 40 clocks a sample, 2 of reset, a guard clock, 24 of integration, 13 of read
-vreset_phase reset_source 0 pulse(0 {vdd} 0 1n 1n {2/24e6 - 1n} {40/24e6})
+vreset_phase reset_source 0 pulse({vdd} 0 {2/24e6} 1n 1n {38/24e6 - 1n} {40/24e6})
 rreset reset_source reset 1k
 vintegrate integrate_source 0 pulse(0 {vdd} {3/24e6} 1n 1n {24/24e6 - 1n} {40/24e6})
 rintegrate integrate_source integrate 1k

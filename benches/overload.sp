@@ -25,7 +25,7 @@ creset vreset 0 2p
 * sequencer phases at 24 MHz: 2 clocks of reset, a guard clock, 600 of integration, 13 of read
 vbypass bypass_source 0 {vdd}
 rbypass bypass_source bypass 1k
-vreset_phase reset_source 0 pulse(0 {vdd} 0 1n 1n {2/24e6 - 1n} {616/24e6})
+vreset_phase reset_source 0 pulse({vdd} 0 {2/24e6} 1n 1n {614/24e6 - 1n} {616/24e6})
 rreset reset_source reset 1k
 vintegrate integrate_source 0 pulse(0 {vdd} {3/24e6} 1n 1n {600/24e6 - 1n} {616/24e6})
 rintegrate integrate_source integrate 1k

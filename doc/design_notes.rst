@@ -33,12 +33,39 @@ Ceiling clamped early
 
 Bypass loop unstable at full booster gain
    With the whole booster gain the bypass loop had two poles of similar frequency. A 0.9 MΩ shunt
-   lowers the gain to 20 to 27 dB, so the electrode pole dominates.
+   first lowered the gain so that the electrode pole dominated. The rhigh pull-up of the bypass load
+   (see Bypass noise) now sets the gain near 25 dB instead.
 
 Ceiling active at full scale
-   At tt with 9 nA in bypass M2's gate sat on the ceiling (1.32 V), the electrode fell 4.4 mV below
-   its bias and the noise estimate at 9 nA rose to 7.5 pA rms against 3.9 pA at zero input. The
-   ceiling is being moved above the full-scale gate voltage at every corner.
+   The first ceiling followed the replica with no offset. At tt with 9 nA in bypass it drew 109 nA
+   of the booster current with M2's gate on it (1.32 V), the electrode fell 4.4 mV below its bias
+   and the noise estimate at 9 nA rose to 7.5 pA rms against 3.9 pA at zero input. The ceiling now
+   sits on its own reference, 0.35 µA from the ibias mirror into 1.2 MΩ of rhigh on top of the
+   replica, switched in bypass only. At 9 nA it carries 4.3 pA at tt, 8 fA at ss_cold and 1.4 nA
+   at ff_hot (scratch DC sweeps), where rhigh's bcs corner and the 70 °C slope lower it.
+
+Soft ceiling after an overload
+   A ceiling gate taken from a tap of the bypass shunt clamped softly, so the gate sat high when the
+   dump switch restored M2's drain, M2 overcharged the electrode, and only the 1 GΩ pulled it back
+   (+13.8 mV, 193 µs to recover). The fixed-offset reference above replaced it, and every overload
+   case now recovers from below.
+
+Bypass noise
+   The booster's mirrored load multiplied the bias diode's noise by 3.5 and the booster was small
+   (window-weighted at 9 nA and tt: booster 5.2 pA, of which 4.1 flicker, bias diode 3.7, M2 2.6).
+   In bypass the mirrored load is switched out for a 300 kΩ rhigh pull-up, the gain-limiting shunt is
+   gone, the replica gets a matching pull-up so that the ceiling tracks the booster, and the booster
+   is 18/4 with four fingers (72 µm²). The estimate fell to 5.16 pA at tt.
+
+Floor inside the reference stack
+   The ceiling's offset resistor first sat inside the cascode_bias stack, lifted the floor into the
+   signal range and collapsed the booster gain (the electrode spread from 0.634 to 0.652 V over R4
+   to R32). It has its own switched branch.
+
+Electrode under 0.55 V at ff_hot
+   A 20/4 booster put the electrode at 0.549 V outside bypass at ff_hot. The booster is 18/4, and
+   with the replica at 9/4 the loop bench's operating point failed at ss_cold, so the replica is
+   10/4.
 
 Division mirror and offset (tia_mirror, tia_offset)
 ---------------------------------------------------
@@ -64,23 +91,23 @@ Offset matching
 Integrator and readout (tia_integrator, tia_readout)
 ----------------------------------------------------
 
-Transimpedance low at ss_cold (open, three attempts)
-   The whole-system bench reads 0.0937 mV/pA at tt, 0.0791 at ss_cold (under the locked 0.08) and
-   0.1033 at ff_hot. The step from 0 to 3 nA is smaller than the step from 3 to 6 nA, by 6.5 % at tt
-   and 19 % at ss_cold, while the upper step gives the expected 0.0968 and 0.0872. Attempts, each a
-   scratch run of the system bench:
+Transimpedance low at ss_cold
+   With the first input block the whole-system bench read 0.0937 mV/pA at tt and 0.0791 at ss_cold,
+   under the locked 0.08. The step from 0 to 3 nA was smaller than the step from 3 to 6 nA, by 6.5 %
+   at tt and 19 % at ss_cold. Three scratch runs of the system bench looked for the cause:
 
-   1. Bypass vreset lowered from 1.85 V to 1.72 V, to rule out the column source's headroom: tt
-      0.0937, ss_cold 0.0790, no change.
-   2. Follower source clamp removed: tt 0.0955 and the compression of the lower step 2.5 %. The
-      clamp is the main cause. While deselected it holds the follower's source and well at vss, so
-      its gate sits in accumulation and adds a capacitance that changes with the node voltage.
+   1. Bypass vreset lowered from 1.85 V to 1.72 V: tt 0.0937, ss_cold 0.0790, so the column
+      source's headroom was not the cause.
+   2. Follower source clamp removed: tt 0.0955 and a compression of 2.5 %. While deselected the
+      clamp holds the follower's source and well at vss, so its gate sits in accumulation and adds a
+      capacitance that changes with the node voltage.
    3. Clamp replaced by a keep-alive current from four 0.3/10 PMOS in series on `select`: the
       transient stopped with 'timestep too small' at the electrode at the first deselect, at tt and
       at ss_cold, so it was not taken.
 
-   The row stays on the pending list. The next step is a biased follower during hold, from a bias
-   that tia_input exports, so that the gate stays in inversion in both phases.
+   The second pass of the input block (see Bypass noise), with more booster gain in bypass, brought
+   the row to 0.0939 at tt, 0.0857 at ss_cold and 0.1036 at ff_hot. The lower step is still 4 %
+   smaller than the upper one at tt (0.0900 against 0.0939), which the clamp explains in part.
 
 PMOS select switch
    A PMOS-only select switch, whose well sits at vdd, reached about 15 kΩ through body effect at a
@@ -123,6 +150,15 @@ Analog clock
    A 24 MHz clock through a kit buffer forced two time steps every 42 ns and took 12 ms a step, so
    a 130 µs system run would have taken 45 minutes. The clock reaches only the sequencer's gates and
    stays digital.
+
+Floating node at the start of a bench
+   The overload and electrode_step decks started their reset phase low, so the integration node
+   floated in the operating point and ngspice fell back to a transient one that left the electrode
+   7 mV high. Both now start with reset asserted, as the sequencer does.
+
+Repeated time points
+   ngspice writes a breakpoint twice with the same time, which the settling measure refused as time
+   that does not rise. The waveform reader merges such points and keeps the later value.
 
 Power-up from a supply ramp
    Ramping the supplies from zero stopped with 'timestep too small' at the electrode near 1.5 V of

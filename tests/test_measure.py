@@ -222,3 +222,16 @@ def test_read_wrdata_fails_on_missing_and_garbled(tmp_path):
     nan.write_text("0 1\n1 nan\n")
     with pytest.raises(MeasureError, match="finite"):
         measure.read_wrdata(nan, 2)
+
+
+def test_waveform_merges_repeated_time_points():
+    table = np.array([[0.0, 1.0], [1.0, 2.0], [1.0, 3.0], [2.0, 4.0]])
+    time, value = measure.waveform(table, 1)
+    assert list(time) == [0.0, 1.0, 2.0]
+    assert list(value) == [1.0, 3.0, 4.0]
+
+
+def test_waveform_rejects_time_running_backwards():
+    table = np.array([[0.0, 1.0], [2.0, 2.0], [1.0, 3.0]])
+    with pytest.raises(MeasureError, match="backwards"):
+        measure.waveform(table, 1)

@@ -62,6 +62,21 @@ def read_wrdata(path, columns):
     return np.array(rows)
 
 
+def waveform(table, column):
+    """Time and one column of a transient table, with ngspice's repeated time points merged.
+
+    ngspice writes a breakpoint twice with the same time; the later value is kept.
+    """
+    time = np.asarray(table[:, 0], dtype=float)
+    value = np.asarray(table[:, column], dtype=float)
+    if time.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards in the waveform")
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], value[keep]
+
+
 def phase_margin(freq_hz, loop_gain):
     """Phase margin and crossover of a loop gain T, closed loop 1/(1+T)."""
     freq, gain = _vectors(freq_hz, loop_gain, names=("freq_hz", "loop_gain"))

@@ -27,7 +27,7 @@ def step_figures(time, elec, start, end):
 
 def measure_run(folder):
     table = measure.read_wrdata(folder / "electrode_step.dat", 2)
-    time, elec = table[:, 0], table[:, 1]
+    time, elec = measure.waveform(table, 1)
     deviations, settles = [], []
     for name, (start, end) in STEPS.items():
         bias, deviation, settle = step_figures(time, elec, start, end)

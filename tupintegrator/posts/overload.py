@@ -13,7 +13,7 @@ BAND = 1e-3
 
 def measure_run(folder):
     table = measure.read_wrdata(folder / "overload.dat", 2)
-    time, elec = table[:, 0], table[:, 1]
+    time, elec = measure.waveform(table, 1)
     inside = (time >= BIAS_WINDOW[0]) & (time <= BIAS_WINDOW[1])
     if np.count_nonzero(inside) < 2:
         raise measure.MeasureError("the waveform does not cover the bias window")

@@ -35,18 +35,18 @@ in [signoff/pending](signoff/pending), which CI prints.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| transimpedance, typical (system) | 0.09 to 0.11 mV/pA | 0.0937 | (tt only) | met |
-| transimpedance, every corner (system) | 0.08 to 0.12 mV/pA | 0.0937 | 0.0791 at ss_cold | missed, pending |
-| input noise estimate (noise) | at most 6 pA rms | 7.63 | 7.89 at ff_hot | missed, pending |
-| input noise, stretch | at most 3 pA rms | 7.63 | 7.89 at ff_hot | stretch, not met |
-| endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.033 | 0.046 at ss_cold | met |
+| transimpedance, typical (system) | 0.09 to 0.11 mV/pA | 0.0939 | (tt only) | met |
+| transimpedance, every corner (system) | 0.08 to 0.12 mV/pA | 0.0939 | 0.0857 at ss_cold | met |
+| input noise estimate (noise) | at most 6 pA rms | 5.16 | 5.39 at ss_cold | met |
+| input noise, stretch | at most 3 pA rms | 5.16 | 5.39 at ss_cold | stretch, not met |
+| endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.035 | 0.046 at ss_cold | met |
 | gain error, R32 (linearity) | reported | −4.8 % | −13.1 % at ss_cold, +5.1 % at ff_hot | reported |
-| electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 5.30 | 5.83 at ff_hot | met |
-| electrode settling to 1 mV (electrode_step) | at most 2 µs | 1.73 | 1.86 at ss_cold | met |
-| booster phase margin (loop) | at least 45° | 59.6 | 53.8 at ff_hot | met |
-| division-32 ratio, mean ± 3σ of 30 samples (division) | within ±6 % | −2.60 to +2.70 | (tt only) | met |
+| electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 5.68 | 6.21 at ff_hot | met |
+| electrode settling to 1 mV (electrode_step) | at most 2 µs | 1.75 | 1.89 at ss_cold | met |
+| booster phase margin (loop) | at least 45° | 54.5 | 50.1 at ss_cold | met |
+| division-32 ratio, mean ± 3σ of 30 samples (division) | within ±6 % | −2.87 to +2.41 | (tt only) | met |
 | power, R32 at +4 µA (power) | at most 150 µW | 98.8 | (tt only) | met |
-| overload recovery, own row (overload) | at most 200 µs | 11.2 | 27.9 at ff_hot | met |
+| overload recovery, own row (overload) | at most 200 µs | 16.5 | 26.4 at ff_hot | met |
 | model agreement, sequencer bench and reset, flow slack and routing | see the limits file | | | not built, pending |
 
 ## Set-up
@@ -68,6 +68,16 @@ The project needs `signoff`, the sign-off command installed on the machine. Only
 line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the
 pending list, which CI prints after the run. The locked rows of the specification are in
 signoff/tupintegrator.limits.toml, copied unchanged from the lock.
+
+## Simulation
+
+Every bench is a plain ngspice deck that signoff runs with the kit's models at each corner. The
+configuration adds `gmin=1e-15 rshunt=1e15` to every run, because the default gmin of 1e-12 S puts
+picoamperes on every junction of a channel whose signal is a few nanoamperes. In the system,
+linearity and power benches the sequencer runs as XSPICE gates and flip-flops that Yosys
+synthesises from rtl/tia_sequencer.sv, ahead of kit sg13g2_buf_2 and sg13g2_inv_2 drivers at
+vdd_logic and one level shifter for each control line. The noise figure is an estimate from
+`.noise` of the integration-node current, weighted by the 25 µs window, plus the reset kT/C.
 
 ## Layout of the repository
 
