@@ -22,7 +22,7 @@ vsense vreset_source vreset_sense 0
 rreset_source vreset_sense vreset 1k
 hsense sense 0 vsense 1
 
-* bypass, integrating, reset closed, selected; offset off
+* bypass, integrating, reset closed, selected, offset off
 vhigh high 0 {vdd}
 rbypass high bypass 1k
 rintegrate high integrate 1k

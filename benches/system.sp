@@ -61,7 +61,7 @@ meas tran col_0 find v(col) when v(sample_done)=0.6 rise=1
 meas tran col_3 find v(col) when v(sample_done)=0.6 rise=3
 meas tran col_6 find v(col) when v(sample_done)=0.6 rise=5
 
-* volts per nA is mV per pA; the output falls as the current rises
+* volts per nA is mV per pA, and the output falls as the current rises
 let transimpedance_mv_per_pa = (col_0 - col_6) / 6
 let transimpedance_low_mv_per_pa = (col_0 - col_3) / 3
 print transimpedance_mv_per_pa

@@ -26,7 +26,7 @@ abridge_out [d_reset_n d_integrate d_select d_bypass_n d_div4 d_div8 d_div16 d_d
 + q_valid q_done] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=3n t_fall=3n
 
-* core-logic drivers; reset and bypass leave the sequencer active low
+* core-logic drivers, inverting for reset and bypass, which leave the sequencer active low
 xinv_reset l_reset q_reset_n vdd_logic vss sg13g2_inv_2
 xbuf_integrate l_integrate q_integrate vdd_logic vss sg13g2_buf_2
 xbuf_select l_select q_select vdd_logic vss sg13g2_buf_2

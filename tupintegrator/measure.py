@@ -94,7 +94,7 @@ def phase_margin(freq_hz, loop_gain):
     share = m0 / (m0 - m1) if m0 != m1 else 0.0
     crossover = math.exp(math.log(freq[i]) + share * (math.log(freq[i + 1]) - math.log(freq[i])))
     phase = np.unwrap(np.angle(gain))
-    # the phase at DC of a negative-feedback loop gain is 0; refer the margin to -180 degrees
+    # a negative-feedback loop gain has 0 degrees at DC, and the margin is taken from -180 degrees
     phase_cross = phase[i] + share * (phase[i + 1] - phase[i])
     offset = 2 * math.pi * round(phase[0] / (2 * math.pi))
     if abs(phase[0] - offset) > math.pi / 2:

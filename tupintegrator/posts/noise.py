@@ -7,7 +7,7 @@ from tupintegrator import measure
 from tupintegrator.posts import emit, main
 
 TINT = 25e-6
-# MIM plus the node's parasitic budget; the reset charge is taken on this
+# the reset charge is taken on the MIM plus the node parasitic budget
 CINT = 258e-15
 LEVELS = {"0": "noise_0.dat", "9n": "noise_9n.dat"}
 
