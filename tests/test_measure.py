@@ -235,3 +235,17 @@ def test_waveform_rejects_time_running_backwards():
     table = np.array([[0.0, 1.0], [2.0, 2.0], [1.0, 3.0]])
     with pytest.raises(MeasureError, match="backwards"):
         measure.waveform(table, 1)
+
+
+def test_window_average_of_a_ramp_and_a_step():
+    t = np.linspace(0, 10e-6, 1001)
+    # the window stops short of 4 us, at the last point before it (3.99 us)
+    assert measure.window_average(t, t * 1e5, 2e-6, 4e-6) == pytest.approx(0.2995)
+    step = np.where(t < 5e-6, 0.0, 1.0)
+    assert measure.window_average(t, step, 4e-6, 8e-6) == pytest.approx(0.75, abs=0.01)
+
+
+def test_window_average_fails_outside_the_waveform():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.window_average(t, t, 20e-6, 30e-6)

@@ -77,6 +77,16 @@ def waveform(table, column):
     return time[keep], value[keep]
 
 
+def window_average(t, v, start, stop):
+    """Time average of v from start up to, not including, stop."""
+    t, v = _vectors(t, v, names=("t", "v"))
+    _rising(t, "t")
+    inside = (t >= start) & (t < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"the waveform does not cover {start * 1e6:g} to {stop * 1e6:g} us")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
 def phase_margin(freq_hz, loop_gain):
     """Phase margin and crossover of a loop gain T, closed loop 1/(1+T)."""
     freq, gain = _vectors(freq_hz, loop_gain, names=("freq_hz", "loop_gain"))

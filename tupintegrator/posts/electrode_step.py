@@ -12,10 +12,7 @@ BAND = 1e-3
 
 
 def step_figures(time, elec, start, end):
-    before = (time >= start - BIAS_SPAN) & (time < start)
-    if np.count_nonzero(before) < 2:
-        raise measure.MeasureError(f"no bias window before the step at {start * 1e6:g} us")
-    bias = np.trapezoid(elec[before], time[before]) / (time[before][-1] - time[before][0])
+    bias = measure.window_average(time, elec, start - BIAS_SPAN, start)
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 2 or time[-1] < end:
         raise measure.MeasureError(f"the waveform does not cover the step at {start * 1e6:g} us")
