@@ -34,7 +34,7 @@ xdrive_reset vdd 0 tie_low reset tia_inverter
 xdrive_integrate vdd 0 tie_low integrate tia_inverter
 xdrive_select vdd 0 tie_high select tia_inverter
 
-xdut vdd 0 elec col vreset ibias ioff bypass div4 div8 div16 div32
+xdut vdd 0 elec gate gate col vreset ibias ioff bypass div4 div8 div16 div32
 + add subtract reset integrate select tia_channel
 
 * column line with its 10 uA source

@@ -40,7 +40,7 @@ rdiv32 high div32 1k
 radd high add 1k
 rsubtract subtract 0 1k
 
-xdut vdd 0 elec col vreset ibias ioff bypass div4 div8 div16 div32 add subtract
+xdut vdd 0 elec gate gate col vreset ibias ioff bypass div4 div8 div16 div32 add subtract
 + reset integrate select tia_channel
 
 * column line with its 10 uA source

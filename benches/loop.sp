@@ -1,5 +1,6 @@
 tupintegrator booster loop bench: loop gain at the break between boost and gate, every range at its ends and zero
 
+.include $ROOT/spice/tia_channel.spice
 .include $ROOT/benches/column_line.spice
 
 .options method=gear
@@ -41,35 +42,11 @@ rreset high reset 1k
 rintegrate integrate 0 1k
 rselect select 0 1k
 
-* the channel's blocks, with the booster loop broken between boost and gate
-xinput vdd 0 elec drain boost gate ibias bypass bypass_b tia_input
+* the channel, with the booster loop broken between boost and gate
 vprobe gate boost dc 0 ac 0
 iprobe 0 gate dc 0 ac 0
-xmirror vdd 0 drain iout bypass bypass_b div4 div4_b div8 div8_b div16 div16_b
-+ div32 div32_b tia_mirror
-xoffset vdd 0 elec ioff add add_b subtract subtract_b tia_offset
-xintegrator vdd 0 iout node vreset reset reset_b integrate integrate_b tia_integrator
-xreadout vdd 0 node col select select_b tia_readout
-
-* local complements
-xinv_bypass vdd 0 bypass bypass_b tia_inverter
-xinv_div4 vdd 0 div4 div4_b tia_inverter
-xinv_div8 vdd 0 div8 div8_b tia_inverter
-xinv_div16 vdd 0 div16 div16_b tia_inverter
-xinv_div32 vdd 0 div32 div32_b tia_inverter
-xinv_add vdd 0 add add_b tia_inverter
-xinv_subtract vdd 0 subtract subtract_b tia_inverter
-xinv_reset vdd 0 reset reset_b tia_inverter
-xinv_integrate vdd 0 integrate integrate_b tia_inverter
-xinv_select vdd 0 select select_b tia_inverter
-
-* estimated wire loads
-cwire_elec elec 0 5f
-cwire_gate gate 0 2f
-cwire_drain drain 0 1.5f
-cwire_iout iout 0 1f
-cwire_node node 0 1.5f
-cwire_col col 0 5f
+xdut vdd 0 elec boost gate col vreset ibias ioff bypass div4 div8 div16 div32 add subtract
++ reset integrate select tia_channel
 
 * column line with its 10 uA source
 xcolumn col vdd column_line

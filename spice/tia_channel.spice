@@ -1,10 +1,10 @@
 * tia_channel: one integrating transimpedance channel
 
-.subckt tia_channel vdd vss elec col vreset ibias ioff bypass div4 div8 div16 div32
+.subckt tia_channel vdd vss elec boost gate col vreset ibias ioff bypass div4 div8 div16 div32
 + add subtract reset integrate select
 
 * signal path
-xinput vdd vss elec drain gate gate ibias bypass bypass_b tia_input
+xinput vdd vss elec drain boost gate ibias bypass bypass_b tia_input
 xmirror vdd vss drain iout bypass bypass_b div4 div4_b div8 div8_b div16 div16_b
 + div32 div32_b tia_mirror
 xoffset vdd vss elec ioff add add_b subtract subtract_b tia_offset

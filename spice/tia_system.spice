@@ -52,7 +52,7 @@ xshift_div32 vdd vdd_logic vss l_div32 div32 tia_level_shifter
 xshift_add vdd vdd_logic vss l_add add tia_level_shifter
 xshift_subtract vdd vdd_logic vss l_subtract subtract tia_level_shifter
 
-xchannel vdd vss elec col vreset ibias ioff bypass div4 div8 div16 div32 add subtract
+xchannel vdd vss elec gate gate col vreset ibias ioff bypass div4 div8 div16 div32 add subtract
 + reset integrate select tia_channel
 
 * estimated wire loads of the control lines
