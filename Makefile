@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl sim test pytest signoff pending clean
+.PHONY: all netlist rtl sim test pytest signoff pending crossings clean
 
 all: netlist rtl
 
@@ -36,6 +36,12 @@ build/rtl/tia_sequencer_logic.spice: build/rtl/tia_sequencer.json tupintegrator/
 
 sim: all
 	signoff sim signoff/tupintegrator.toml system --corner tt
+
+# the crossings of the specification's ranges, outside CI; results go to doc/design_notes.rst
+CROSSING_BENCHES := loop electrode_step bias division overload offset system highgain linearity startup range_change
+
+crossings: all
+	signoff sim signoff/crossings/tupintegrator.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests

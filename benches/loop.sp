@@ -34,7 +34,8 @@ vdiv32 div32_source 0 dc 0
 rdiv32 div32_source div32 1k
 vadd add_source 0 dc 0
 radd add_source add 1k
-rsubtract subtract 0 1k
+vsubtract subtract_source 0 dc 0
+rsubtract subtract_source subtract 1k
 
 * between samples: the current is dumped to vreset, the node is held in reset, the readout is idle
 vhigh high 0 {vdd}
@@ -57,30 +58,33 @@ save v(gate) v(elec) v(vdd) i(vprobe)
 op
 set supply_plot = $curplot
 
-* operating points, offset off in bypass and in add mode elsewhere
+* operating points: offset off in bypass, add mode at the ends and zero of each divided range, then
+* the divided ranges with the offset off at zero input and subtract mode at the range's lowest M2 current
 * the case vectors are kept in the const plot, because every analysis can read it
 setplot const
 let supply = {$supply_plot}.v(vdd)
-compose case_bypass values 1 1 0 0 0 0 0 0 0 0 0 0 0 0
-compose case_range values 0 0 4 4 4 8 8 8 16 16 16 32 32 32
+compose case_range values 0 0 4 4 4 8 8 8 16 16 16 32 32 32 4 32 4 32
+compose case_offset values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0 0 2 2
 * negative entries are in parentheses, because compose reads '9n -0.5u' as a difference
-compose case_iin values 0 9n (-0.5u) 0 0.5u (-1u) 0 1u (-2u) 0 2u (-4u) 0 4u
-compose case_ioff values 0 0 0.1625u 0.1625u 0.1625u 0.325u 0.325u 0.325u 0.65u 0.65u 0.65u 1.3u 1.3u 1.3u
+compose case_iin values 0 9n (-0.5u) 0 0.5u (-1u) 0 1u (-2u) 0 2u (-4u) 0 4u 0 0 0.8u 6.4u
+compose case_ioff values 0 0 0.1625u 0.1625u 0.1625u 0.325u 0.325u 0.325u 0.65u 0.65u 0.65u 1.3u 1.3u 1.3u 0 0 0.1625u 1.3u
 let index = 0
-foreach case bypass_zero bypass_full r4_neg r4_zero r4_pos r8_neg r8_zero r8_pos r16_neg r16_zero r16_pos r32_neg r32_zero r32_pos
+foreach case bypass_zero bypass_full r4_neg r4_zero r4_pos r8_neg r8_zero r8_pos r16_neg r16_zero r16_pos r32_neg r32_zero r32_pos r4_off r32_off r4_subtract r32_subtract
 
   * range, offset and input
-  let bypass_level = supply * case_bypass[index]
-  let add_level = supply * (1 - case_bypass[index])
+  let bypass_level = supply * (case_range[index] eq 0)
+  let add_level = supply * (case_offset[index] eq 1)
+  let subtract_level = supply * (case_offset[index] eq 2)
   let div4_level = supply * (case_range[index] eq 4)
   let div8_level = supply * (case_range[index] eq 8)
   let div16_level = supply * (case_range[index] eq 16)
   let div32_level = supply * (case_range[index] eq 32)
-  let reset_level = 0.65 + 1.2 * case_bypass[index]
+  let reset_level = 0.65 + 1.2 * (case_range[index] eq 0)
   let iin_level = case_iin[index]
   let ioff_level = case_ioff[index]
   alter vbypass dc=$&bypass_level
   alter vadd dc=$&add_level
+  alter vsubtract dc=$&subtract_level
   alter vdiv4 dc=$&div4_level
   alter vdiv8 dc=$&div8_level
   alter vdiv16 dc=$&div16_level

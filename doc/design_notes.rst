@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while the first transistor cut was designed, with its cause and the fix.
-Figures come from schematic simulations (transistor level, estimated wire loads) at the corner named.
+Each note is a failure met while the channel was designed, with its cause and the fix. Figures come
+from schematic simulations (transistor level, estimated wire loads) at the corner named, in runs of
+`signoff sim` on the bench named, unless a note says otherwise.
 
 Regulated-cascode input (tia_input)
 -----------------------------------
@@ -88,6 +89,34 @@ Offset matching
    Add-path units of 8 µm² gave σ of 2.3 % and 4.6 % at 1.3 µA and 0.16 µA. The units are W 4 µm,
    L 8 µm (32 µm²).
 
+Floating copy at the first add edge
+   The linearity bench stopped at 0.27 µs with 'timestep too small' at `elec` at the three 70 °C,
+   3.0 V crossings, at the sequencer's first change from bypass into R32 with the offset added. With
+   add off, the switch behind the PMOS copy of ioff was open, so the copy's drain floated at vdd and
+   the copy sat in deep triode with 0.6 µV across it, held only by the switch's leakage. Any one of
+   chgtol 1e-12, the switch removed, the copy shortened or ioff at zero let the run pass, and a cut
+   of the deck failed at 27 °C and at 3.3 V too, so the corners that fail depend on the step history
+   before the edge. The copy now feeds the NMOS diode in every mode and no node floats behind an
+   open switch; the six linearity runs (tt, ss_cold, ff_hot and the three crossings) complete.
+
+Mirrors at the rails while off
+   With the offset off, the sink diode sat at vss and the source mirror's gate at vdd, so switching
+   the offset on at the highest gain with 5 nA had to charge about 0.19 pF of gate from the pin
+   current, an estimated 100 to 200 µs against the sequencer's two-sample window of 51 µs. Both
+   mirrors now stay biased and only their outputs switch: an off output is steered to a rail (the
+   sink's to vdd, the source's to vss). In a scratch transient of the channel the electrode is back
+   within 1 mV 16.2 µs after add is switched on in bypass at 5 nA and 13.5 µs after it is switched
+   off at tt (20.8 µs both ways at ff_hot), and 1.14 and 1.05 µs in R32 at 5.2 µA against a 3.3 µs
+   window. The steered currents cost 22 µW in the power bench (121.1 µW at tt).
+
+Loop at zero current in a divided range
+   With the offset off in a divided range, M2 carried only the electrode's leakage (0.6 nA), where
+   the compensated loop has an estimated 10 to 25° of margin. A standing sink from ibias now keeps M2
+   at the range's lowest current (0.15, 0.3, 0.6 and 1.2 µA in R4 to R32) whenever a divided range
+   is selected with the offset off. A single narrow 0.3/8 PMOS copy of ibias ran 18 % high, so the
+   reference is three 1/9 devices in series (−0.7 %). The sink leaks at most 11 fA into `elec` when
+   off (ss_hot_low_wcs).
+
 Integrator and readout (tia_integrator, tia_readout)
 ----------------------------------------------------
 
@@ -162,10 +191,34 @@ Repeated time points
 
 Power-up from a supply ramp
    Ramping the supplies from zero stopped with 'timestep too small' at the electrode near 1.5 V of
-   vdd, and the logic's all-zero state left the channel with no range selected. The benches start
-   from the DC operating point instead. The sequencer drives reset and bypass active low, so a
-   sequencer whose outputs are all low (held in reset or unpowered) parks the channel in reset at the
-   highest gain, which is also the state that the operating point finds.
+   vdd, and the logic's all-zero state left the channel with no range selected. The sequencer drives
+   reset and bypass active low, so a sequencer whose outputs are all low (held in reset or unpowered)
+   parks the channel in reset at the highest gain, which is also the state that the operating point
+   finds, and the other benches start from that point.
+
+   The start-up bench ramps both supplies from zero in 10 µs. It stopped again at 5.5 µs (vdd
+   1.48 V), where the level shifters first pass reset and bypass, with a 50 ns step limit and also
+   with 20 ns once the offset block had changed. A 20 µs ramp stopped at its own end, reltol 1e-4
+   stopped later in a level shifter's latch, and a 1e12 Ω node shunt passed but puts picoamperes on
+   the electrode. ngspice's default chgtol of 1e-14 C is more charge than most nodes of the channel
+   hold (10 fF at 1 V), so its truncation-error control ignored their edges and stepped across them.
+   With chgtol 1e-18 C and a 20 ns step limit the bench runs through at tt, ss_cold and ff_hot.
+
+Select and integrate on the same clock
+   The range-change bench stopped with 'timestep too small' at `elec` about 30 ns after the end of
+   every R32 integration when its step limit was 50 ns (also with maxord 2, trtol 20, chgtol 1e-16
+   or 1e-18, a larger gmin or a 1e12 Ω shunt). The sequencer ends integrate and starts select on the
+   same clock, and with the drivers' delays select closes about 2 ns first: the follower's source
+   jumps from vss to the column and kicks the node by 120 mV while the integrator is still
+   connected. A 20 ns step limit, as in the linearity bench, follows the event. The kick is the read
+   pedestal, which the readout's gain takes up linearly.
+
+References of the range-change bench
+   The first range-change run held vreset at 0.65 V through bypass, so M2's drain sat at the
+   electrode's potential and pulled it to 0.65 V, and it changed the ioff pin 1.3 µs before the
+   sequencer changed the range, so the electrode moved 5 mV while still in R32. The bench now takes
+   vreset and the ioff pin current from the range lines that the sequencer drives, as the array's
+   reference DACs would.
 
 Level-shifter latch with a tight reltol
    With reltol 1e-4 the latch of a level shifter stopped the transient with 'timestep too small' at

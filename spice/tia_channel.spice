@@ -4,10 +4,11 @@
 + add subtract reset integrate select
 
 * signal path
-xinput vdd vss elec drain boost gate ibias bypass bypass_b tia_input
+xinput vdd vss elec drain boost gate ibias bypass bypass_b div16 div32 tia_input
 xmirror vdd vss drain iout bypass bypass_b div4 div4_b div8 div8_b div16 div16_b
 + div32 div32_b tia_mirror
-xoffset vdd vss elec ioff add add_b subtract subtract_b tia_offset
+xoffset vdd vss elec ioff ibias add add_b subtract subtract_b bypass bypass_b div4 div4_b
++ div8 div8_b div16 div16_b div32 div32_b tia_offset
 xintegrator vdd vss iout node vreset reset reset_b integrate integrate_b tia_integrator
 xreadout vdd vss node col select select_b tia_readout
 

@@ -1,4 +1,4 @@
-"""Booster loop phase margin over every range at its ends and at zero input."""
+"""Booster loop phase margin over every range at its ends and at zero input, in every offset mode."""
 
 from tupintegrator import measure
 from tupintegrator.posts import emit, main
@@ -9,6 +9,7 @@ CASES = (
     "r8_neg", "r8_zero", "r8_pos",
     "r16_neg", "r16_zero", "r16_pos",
     "r32_neg", "r32_zero", "r32_pos",
+    "r4_off", "r32_off", "r4_subtract", "r32_subtract",
 )
 
 
