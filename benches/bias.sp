@@ -3,6 +3,13 @@ tupintegrator electrode bias bench: the electrode potential at zero input in eve
 .include $ROOT/spice/tia_channel.spice
 .include $ROOT/benches/column_line.spice
 
+* gear also for the transient operating point that ngspice falls back to when gmin and source
+* stepping fail, as in r32_off at ss, 3.0 V, 0 C with bcs passives
+.options method=gear
+
+* a start near the electrode's bias: without it some mismatch samples lost an operating point
+.nodeset v(elec)=0.65
+
 * supplies
 vdd vdd 0 {vdd}
 
@@ -86,6 +93,7 @@ foreach case bypass_off bypass_add r4_add r8_add r16_add r32_add r4_off r8_off r
   alter vreset_source dc=$&reset_level
   alter ioff dc=$&ioff_level
   alter iin dc=$&iin_level
+  let level = 0
   op
   let level = v(elec)
   echo bias_{$case}_v = $&level

@@ -13,14 +13,15 @@ celectrode elec solution 10p
 relectrode elec solution 1G
 iin elec solution 1u
 
-* references
+* references: add mode with no offset current, so that neither the offset nor the standing sink
+* of the offset-off mode adds to M2's current
 ibias ibias 0 1u
-ioff ioff 0 1.3u
+ioff ioff 0 0
 vreset_source vreset_source 0 1.2
 rreset_source vreset_source vreset 1k
 creset vreset 0 2p
 
-* static controls through hv inverters: division 32, reset and integrate high
+* static controls through hv inverters: division 32, add, reset and integrate high
 rtie_low tie_low 0 10k
 rtie_high tie_high vdd 10k
 xdrive_bypass vdd 0 tie_high bypass tia_inverter
@@ -28,7 +29,7 @@ xdrive_div4 vdd 0 tie_high div4 tia_inverter
 xdrive_div8 vdd 0 tie_high div8 tia_inverter
 xdrive_div16 vdd 0 tie_high div16 tia_inverter
 xdrive_div32 vdd 0 tie_low div32 tia_inverter
-xdrive_add vdd 0 tie_high add tia_inverter
+xdrive_add vdd 0 tie_low add tia_inverter
 xdrive_subtract vdd 0 tie_high subtract tia_inverter
 xdrive_reset vdd 0 tie_low reset tia_inverter
 xdrive_integrate vdd 0 tie_low integrate tia_inverter

@@ -5,6 +5,9 @@ tupintegrator booster loop bench: loop gain at the break between boost and gate,
 
 .options method=gear
 
+* a start near the electrode's bias: without it some mismatch samples lost an operating point
+.nodeset v(elec)=0.65
+
 * supplies
 vdd vdd 0 {vdd}
 
@@ -93,7 +96,9 @@ foreach case bypass_zero bypass_full r4_neg r4_zero r4_pos r8_neg r8_zero r8_pos
   alter iin dc=$&iin_level
   alter ioff dc=$&ioff_level
 
-  * bias check
+  * bias check; a failed operating point leaves the levels at zero, so the case writes no file
+  let electrode_level = 0
+  let gate_level = 0
   op
   let electrode_level = v(elec)
   let gate_level = v(gate)

@@ -56,7 +56,9 @@ Bypass noise
    (window-weighted at 9 nA and tt: booster 5.2 pA, of which 4.1 flicker, bias diode 3.7, M2 2.6).
    In bypass the mirrored load is switched out for a 300 kΩ rhigh pull-up, the gain-limiting shunt is
    gone, the replica gets a matching pull-up so that the ceiling tracks the booster, and the booster
-   is 18/4 with four fingers (72 µm²). The estimate fell to 5.16 pA at tt.
+   is 18/4 with four fingers (72 µm²). The estimate fell to 5.16 pA at tt. The pull-up was later
+   replaced by the threefold booster (see Electrode bias different in bypass), which brings the
+   ibias diode's noise back through the load units (F2 of the design review).
 
 Floor inside the reference stack
    The ceiling's offset resistor first sat inside the cascode_bias stack, lifted the floor into the
@@ -67,6 +69,58 @@ Electrode under 0.55 V at ff_hot
    A 20/4 booster put the electrode at 0.549 V outside bypass at ff_hot. The booster is 18/4, and
    with the replica at 9/4 the loop bench's operating point failed at ss_cold, so the replica is
    10/4.
+
+Electrode bias different in bypass
+   The first cut held the electrode at 0.739 V in bypass and 0.643 V in R4 to R32 at tt (0.730
+   against 0.557 V at ff_hot), because the booster ran at about 6 µA from the bypass rhigh pull-up
+   and at 2 µA from the mirrored load elsewhere, and the electrode sits at the booster's Vgs. In
+   bypass a second booster device of twice the width (36/4) now joins the first with two more load
+   units, so the booster runs at three times the current at the same density and the same Vgs. The
+   bypass gain is set by 50 µm of rhigh from `boost` to a PMOS follower of the electrode, whose
+   level tracks the electrode over corners, so the limit draws little current at the bias. The bias
+   bench gives a spread of 2.9 mV over every range and offset mode at tt, 2.3 mV at ss_cold and
+   3.7 mV at ff_hot, and 2.9 to 3.7 mV at the crossings; the rest is the bypass add case, where M2
+   carries 5 nA more. The noise estimate is 5.19 pA rms at tt, 5.25 at ss_cold and 5.27 at ff_hot,
+   within 0.15 pA of the first cut's.
+
+Compensation on a MIM
+   The series RC at `boost` used a 29 µm by 29 µm cap_cmim (841 µm²), which with Cint's 165 µm²
+   is three times the channel's share of the chip's recommended MIM area (rule MIM.gR, 174,800 µm²
+   over 512 channels). The capacitor is now an hv NMOS gate capacitor of 300 µm² (1.26 pF) with its
+   source and drain on the switched bottom node. Its gate sits at M2's gate, above 1.1 V in every
+   range, and near 0.6 to 0.8 V on the floor during an overload, where about 80 % of it is left. The
+   channel's MIM is Cint alone.
+
+Settling at the slow, hot crossing
+   With one compensation time constant of 0.39 µs the 0 to −4 µA step settled in 2.04 µs at ss,
+   3.0 V, 70 °C with wcs passives. A time constant near 0.29 µs suits R16 and R32, where the step is
+   judged, but leaves R4 at −FS near 43° at ff_hot by estimate. The compensation resistor is now an
+   rppd of 410 µm (211 kΩ, 0.27 µs with the gate capacitor) with 65 µm of rhigh in series that
+   div16 and div32 short, so R4 and R8 keep a longer time constant. The step settles in 1.53 to
+   1.63 µs at tt, ss_cold and ff_hot, their 70 °C variants included, and in 1.46 to 1.67 µs at the
+   crossings; the worst loop margin is 56.5° (R4 in subtract mode at its lowest current, ff_hot).
+
+Highest-gain curvature
+   In the system bench the 0 to 3 nA step read 0.0900 mV/pA and the 3 to 6 nA step 0.0978 at tt.
+   A bench that saved the inner nodes compared the charge that M2 delivered with the node and the
+   column: the node followed the charge to 0.03 % and the column the node to 0.02 %, at tt and at
+   the crossings, while the charge fell short of the input by 0.22 % at tt and 1.35 % at ff, 3.0 V,
+   70 °C with bcs passives. After a step from 0 to 2.25 nA the bypass loop settled with a time
+   constant of 7.3 µs at tt and 11.7 µs at that crossing, so the electrode still moved by 0.08 to
+   0.33 mV during the sample that was read, and 0.8 to 3.3 fC of the step stayed on the 10 pF.
+   Holding each level for two unread samples brought the curvature to 0.12 %. The follower's
+   accumulated gate, the column source's headroom, the switches' charge injection and the node's
+   junctions were each within those shares, so the readout and integrator were left as they were.
+   The threefold bypass booster shortens the loop's settling, and the highest-gain bench (five
+   levels, each read one sample after its edge) gives 0.23 % of full scale at tt and at most
+   0.60 % at the crossings (ff, 3.0 V, 70 °C, bcs passives).
+
+Integration node capacitance
+   The node holds 262.5 fF at the read at tt, 12.4 fF beyond the MIM against a budget of 8 fF. A
+   deck of the integrator and readout alone gives 253.5 fF, so about 9 fF lies on M2's side in
+   bypass (M2's drain, the mirror's bypass switch and the estimated wiring), by difference rather
+   than by a direct measurement. The typical transimpedance keeps 4 % over its floor; the layout
+   must hold this node's wiring short.
 
 Division mirror and offset (tia_mirror, tia_offset)
 ---------------------------------------------------
@@ -233,3 +287,96 @@ Settings taken late
 Linearity read windows
    The first linearity deck read each level 5 µs late, inside the next level. The read times follow
    the levels of the input now.
+
+Crossings
+---------
+
+`make crossings` runs the shortest bench of each block at five crossings of the specification's
+ranges, from signoff/crossings/tupintegrator.toml, whose limits file repeats the rows of the signoff
+configuration for those benches. One run of it, on the netlists of this revision before the
+sequencer's wait for offset changes in bypass and before the division bench's fix (both below),
+gave these figures on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - ss 3.0 V 0 °C, bcs
+     - ff 3.0 V 70 °C, bcs
+     - ff 3.0 V 70 °C, wcs
+     - ss 3.0 V 70 °C, wcs
+     - ff 3.6 V 0 °C, bcs
+   * - transimpedance, mV/pA (system)
+     - 0.1034
+     - 0.1034
+     - 0.0858
+     - 0.0857
+     - 0.1037
+   * - highest-gain nonlinearity, % (highgain)
+     - 0.16
+     - 0.60
+     - 0.28
+     - 0.32
+     - 0.14
+   * - R32 nonlinearity, % (linearity)
+     - 0.027
+     - 0.015
+     - 0.024
+     - 0.029
+     - 0.017
+   * - electrode deviation, mV (electrode_step)
+     - 5.53
+     - 6.63
+     - 6.89
+     - 7.04
+     - 5.35
+   * - electrode settling, µs (electrode_step)
+     - 1.46
+     - 1.54
+     - 1.67
+     - 1.63
+     - 1.49
+   * - worst phase margin, ° (loop)
+     - 58.5
+     - 56.6
+     - 58.8
+     - 57.6
+     - 59.8
+   * - electrode bias spread, mV (bias)
+     - 2.97 (rerun)
+     - 3.70
+     - 3.23
+     - 3.32
+     - 2.86
+   * - overload recovery, µs (overload)
+     - 13.7
+     - 22.4
+     - 16.8
+     - 17.6
+     - 12.9
+   * - start-up settling, µs (startup)
+     - 10.9
+     - 12.6
+     - 11.7
+     - 11.8
+     - 11.4
+   * - range change, % of window (range_change)
+     - 48.8
+     - 54.1
+     - 63.7
+     - stopped
+     - 50.0
+
+The first pass exposed three faults of the benches, not of the circuit:
+
+- The division bench ran with the offset off, so the standing sink added 1.2 µA to M2 and the
+  output read 68.5 nA against the 31 nA that the bench expects, and it printed no ratio. It now
+  runs in add mode with no offset current; rerun at ss, 3.0 V, 0 °C (bcs) and ss, 3.0 V, 70 °C
+  (wcs) it gives +0.008 % and +0.009 %.
+- The bias bench lost its R32 offset-off operating point at ss, 3.0 V, 0 °C with bcs passives.
+  With gear for ngspice's transient fallback and a nodeset near the electrode's bias it gives a
+  spread of 2.97 mV there, and every case of the 30 mismatch samples at tt converges.
+- The range-change bench stopped at ss, 3.0 V, 70 °C with wcs passives with 'timestep too small'
+  at `ibias`, where the sequencer changes R32 into bypass. chgtol 1e-18 C carried it past that
+  change, but made the bench take over 20 minutes a corner, so the bench keeps the default and
+  this crossing stays open in signoff/pending.

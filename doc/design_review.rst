@@ -7,6 +7,9 @@ reading of the plan added case P1. The plan was fixed for each finding, no limit
 row names the bench or run that covers it. The status column gives what the benches of the first
 transistor cut showed, with the run that made the figure.
 
+Plan review
+-----------
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 9 30 25
@@ -82,3 +85,118 @@ transistor cut showed, with the run that made the figure.
      - overload bench and its own row (recovery within the 200 µs invalid window): 16.5 µs at tt,
        26.4 µs at ff_hot, met on the schematic. At 9 nA the ceiling carries 4.3 pA at tt and 1.4 nA
        at ff_hot (scratch DC sweeps).
+
+First-cut review
+----------------
+
+The first transistor cut was reviewed on its netlists, figures and crossing runs (cases C1 to C6),
+and its planned repairs were read once more (C7). The repairs changed the input and offset blocks.
+Figures are from the schematic (estimated wire loads): the corners tt, ss_cold and ff_hot from the
+signoff run of this revision, the crossings from `make crossings`, both on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - C1
+     - In the system bench the 0 to 3 nA step read 0.0896 against 0.0980 mV/pA for the 3 to 6 nA
+       step at tt, and 0.0888 against 0.1174 at ff, 3.0 V, 70 °C with bcs passives.
+     - margin
+     - Cause: the bypass loop settled with a time constant of 7 to 12 µs after a step, so part of
+       the step's charge stayed on the electrode through the next sample; the node and readout are
+       linear to 0.03 %. The bypass booster runs three times the current, which shortens it.
+     - highgain bench and its row highgain_nonlinearity (at most 1 % of full scale, every corner):
+       see the README's table; 0.14 to 0.60 % at the crossings.
+   * - C2
+     - The 4 µA step settled in 2.04 µs at ss, 3.0 V, 70 °C with wcs passives.
+     - blocking
+     - Compensation switched with the range: 0.27 µs in R16 and R32, longer in R4 and R8.
+     - electrode_step bench, the row electrode_settling_hot (ss_cold's process, supply and passives
+       at 70 °C): see the README's table; 1.46 to 1.67 µs at the crossings.
+   * - C3
+     - 841 µm² of compensation MIM plus 165 µm² of Cint, against about 340 µm² a channel.
+     - blocking tiling
+     - A 300 µm² hv NMOS gate capacitor; Cint is the only MIM (165 µm²).
+     - loop bench at every corner and crossing (at least 56.6° at the crossings) and the overload
+       bench for the floor case.
+   * - C4
+     - Power-up from zero supplies was not shown; a ramp stopped with 'timestep too small'.
+     - blocking start-up
+     - startup bench: both supplies ramp in 10 µs with the sequencer acting. The stop came from
+       ngspice's default chgtol, which is more charge than most nodes hold (design notes).
+     - rows startup_settling (at most 200 µs) and startup_first_valid (at most 1 % of full scale):
+       10.9 to 12.6 µs and at most 0.0002 % at the crossings.
+   * - C5
+     - The linearity bench stopped at 0.27 µs with 'timestep too small' at the three 70 °C, 3.0 V
+       crossings.
+     - blocking corners
+     - Cause: the PMOS copy of ioff floated in deep triode behind an open switch. The copy now
+       feeds its diode in every mode. `make crossings` runs the shortest benches at five crossings.
+     - crossings run: every row met at the five crossings (design notes list each).
+   * - C6
+     - The electrode sat at 0.739 V in bypass and 0.643 V in R32 at tt, and the offset mirrors
+       started from the rails when switched on.
+     - wrong electrode potential
+     - The same booster current density in every mode, and offset mirrors kept biased with their
+       outputs steered.
+     - bias bench, row electrode_bias_spread (at most 5 mV): 2.9 to 3.7 mV at the crossings.
+       range_change bench, row range_change_window (slowest recovery against its invalid window).
+   * - C7
+     - R32 with the offset off at zero input left M2 at 0.6 nA, an estimated 10 to 25° of margin.
+     - blocking an allowed mode
+     - A standing sink of the range's lowest current when a divided range has the offset off.
+     - loop bench cases r4_off, r32_off, r4_subtract and r32_subtract at every corner; the row
+       phase_margin_mismatch holds the worst case in 30 mismatch samples at tt.
+
+Review of the repairs
+---------------------
+
+The repairs changed the topology of the input and offset blocks, so they were reviewed once more
+by a reviewer who had no part in them and worked concrete cases through the netlists and benches.
+Three faults were reported, with simulated figures at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - F1
+     - Bypass with 2 nA of offset switched on: the steered sink output swings 1.8 to 2.2 V onto the
+       electrode (+1.8 mV, about 18 fC), and the electrode needs 28.5 µs (38 µs at ff_hot) to come
+       within 1 mV. The third sample after the change, the first marked valid, read 14.1 mV (1.6 %
+       of full scale) off its settled value, 33 mV at ff_hot.
+     - wrong data marked valid
+     - The sequencer waits 200 µs after an offset change at the highest gain, as after a change
+       into bypass. Parking the off sink output at the electrode's potential would shorten it and
+       is not done yet.
+     - range_change bench: its bypass add on and off events are judged against the 200 µs wait.
+       The sequencer's own bench, which will check the wait, is not built yet.
+   * - F2
+     - Noise at 9 nA in bypass: with the pull-up gone, the three mirrored load units pass the ibias
+       diode's noise again (2.39 pA of the 5.03 pA window noise, the boosters 3.03, M2 2.22). The
+       bench's ibias is noiseless, so a bias source as noisy as that diode would add about 2.4 pA,
+       an estimated 5.7 pA at tt and 5.8 pA at ff_hot against 6 pA before extraction.
+     - margin on the noise row
+     - A low-pass on the load units' gate line, or an unmirrored load in bypass with RG kept for the
+       gain. Not done in this revision: an RC well below 1 kHz does not fit in rhigh and a MOS
+       capacitor, so it needs another structure.
+     - noise bench at every corner: 5.19 to 5.30 pA rms on the schematic with a noiseless ibias.
+       Open.
+   * - F3
+     - Under 30 mismatch samples at tt two operating points of the bias bench failed (R32 off in
+       sample 9, R16 add in sample 21), and the bench still printed a spread without them. A
+       transient of sample 21 settled normally, so the failure is numerical.
+     - rows not measured, a case missing
+     - The bias and loop benches start every case with its levels at zero, so a failed operating
+       point is flagged, and the bias bench uses gear for ngspice's transient fallback.
+     - bias and loop benches with 30 samples at tt in the signoff run (rows electrode_bias_mismatch
+       and phase_margin_mismatch).

@@ -128,7 +128,10 @@ module tia_sequencer #(
           if (invalid_left != '0) invalid_left <= invalid_left - 2'd1;
         end
 
-        if (range_next == RANGE_BYPASS && range_active != RANGE_BYPASS)
+        // an offset change at the highest gain leaves a few fC on the electrode that only nA can
+        // remove, so it waits as long as a change into bypass
+        if (range_next == RANGE_BYPASS &&
+            (range_active != RANGE_BYPASS || offset_next != offset_active))
           settle_left <= 13'(SETTLE_CLOCKS);
       end
     end

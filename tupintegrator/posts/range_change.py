@@ -9,8 +9,8 @@ CLOCK = 24e6
 DIVIDED_SAMPLE = 40 / CLOCK
 BYPASS_SAMPLE = 616 / CLOCK
 DIVIDED_WINDOW = 2 * DIVIDED_SAMPLE
-BYPASS_WINDOW = 2 * BYPASS_SAMPLE
-INTO_BYPASS_WINDOW = 200e-6
+# the sequencer's wait after a change into bypass or of the offset in bypass
+SETTLE_WINDOW = 200e-6
 BAND = 1e-3
 # the control lines are 3.3 V levels, judged at the lowest supply's half
 LINE_LEVEL = 1.5
@@ -19,9 +19,9 @@ COLUMNS = {"elec": 1, "bypass": 3, "div4": 5, "div32": 7, "add": 9}
 # name, time the deck changes the settings, control line and edge that mark the change, invalid window
 EVENTS = (
     ("r32_from_parked", 0.0, "div32", +1, DIVIDED_WINDOW),
-    ("bypass_from_r32", 15e-6, "bypass", +1, INTO_BYPASS_WINDOW),
-    ("bypass_add_on", 100e-6, "add", +1, BYPASS_WINDOW),
-    ("bypass_add_off", 200e-6, "add", -1, BYPASS_WINDOW),
+    ("bypass_from_r32", 15e-6, "bypass", +1, SETTLE_WINDOW),
+    ("bypass_add_on", 100e-6, "add", +1, SETTLE_WINDOW),
+    ("bypass_add_off", 200e-6, "add", -1, SETTLE_WINDOW),
     ("r32_from_bypass", 305e-6, "div32", +1, DIVIDED_WINDOW),
     ("r4_from_r32", 335e-6, "div4", +1, DIVIDED_WINDOW),
     ("r32_from_r4", 345e-6, "div32", +1, DIVIDED_WINDOW),
@@ -53,7 +53,7 @@ def event_figures(time, elec, lines, end_time):
     for index, (name, _, _, _, window) in enumerate(EVENTS):
         start = switches[index]
         stop = switches[index + 1] if index + 1 < len(EVENTS) else end_time
-        span = BYPASS_SAMPLE if window > DIVIDED_WINDOW else DIVIDED_SAMPLE
+        span = BYPASS_SAMPLE if window == SETTLE_WINDOW else DIVIDED_SAMPLE
         if stop - start < 3 * span:
             raise measure.MeasureError(f"the segment after {name} is too short to find its bias")
         bias = measure.window_average(time, elec, stop - span, stop)

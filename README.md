@@ -12,6 +12,14 @@ a bipolar offset current is added at the electrode for bipolar ranges, and the r
 on a 250 fF cap_cmim that a source follower puts on a shared column line. A SystemVerilog sequencer
 in the 1.2 V core logic runs reset, integrate and read through level shifters.
 
+The electrode sits at the same potential in every range and offset mode (within 4 mV on the
+schematic): in bypass the booster runs three devices' worth of current at the same density, and
+its gain is limited by a resistor to a follower of the electrode. The booster's compensation is a
+300 µm² MOS gate capacitor with a series resistor that is shortened in R16 and R32, so the only MIM
+of the channel is Cint. In a divided range with the offset off, a standing sink from the bias keeps
+M2 at the range's lowest current (0.15, 0.3, 0.6 or 1.2 µA), and the offset mirrors stay biased
+while off, with their unused outputs steered to a rail.
+
 ```
                     vdd                          vdd
                      |                            |
