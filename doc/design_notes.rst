@@ -374,8 +374,10 @@ The first pass exposed three faults of the benches, not of the circuit:
   runs in add mode with no offset current; rerun at ss, 3.0 V, 0 °C (bcs) and ss, 3.0 V, 70 °C
   (wcs) it gives +0.008 % and +0.009 %.
 - The bias bench lost its R32 offset-off operating point at ss, 3.0 V, 0 °C with bcs passives.
-  With gear for ngspice's transient fallback and a nodeset near the electrode's bias it gives a
-  spread of 2.97 mV there, and every case of the 30 mismatch samples at tt converges.
+  With gear for ngspice's transient fallback it gives a spread of 2.97 mV there. A nodeset near the
+  electrode's bias was added to the bias and loop benches after mismatch samples lost operating
+  points too, but in the signoff run 2 of 30 bias samples and 3 of 30 loop samples still lost one
+  (signoff/pending).
 - The range-change bench stopped at ss, 3.0 V, 70 °C with wcs passives with 'timestep too small'
   at `ibias`, where the sequencer changes R32 into bypass. chgtol 1e-18 C carried it past that
   change, but made the bench take over 20 minutes a corner, so the bench keeps the default and

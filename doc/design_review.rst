@@ -92,7 +92,8 @@ First-cut review
 The first transistor cut was reviewed on its netlists, figures and crossing runs (cases C1 to C6),
 and its planned repairs were read once more (C7). The repairs changed the input and offset blocks.
 Figures are from the schematic (estimated wire loads): the corners tt, ss_cold and ff_hot from the
-signoff run of this revision, the crossings from `make crossings`, both on the same netlists.
+`.ci/run` of commit c0da941 named in the README, the crossings from `make crossings` on the same
+netlists (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -111,13 +112,14 @@ signoff run of this revision, the crossings from `make crossings`, both on the s
        the step's charge stayed on the electrode through the next sample; the node and readout are
        linear to 0.03 %. The bypass booster runs three times the current, which shortens it.
      - highgain bench and its row highgain_nonlinearity (at most 1 % of full scale, every corner):
-       see the README's table; 0.14 to 0.60 % at the crossings.
+       0.18 % at tt, 0.12 % at ss_cold, 0.62 % at ff_hot, and 0.14 to 0.60 % at the crossings.
    * - C2
      - The 4 µA step settled in 2.04 µs at ss, 3.0 V, 70 °C with wcs passives.
      - blocking
      - Compensation switched with the range: 0.27 µs in R16 and R32, longer in R4 and R8.
      - electrode_step bench, the row electrode_settling_hot (ss_cold's process, supply and passives
-       at 70 °C): see the README's table; 1.46 to 1.67 µs at the crossings.
+       at 70 °C): 1.63 µs; 1.53 to 1.57 µs at tt, ss_cold and ff_hot, 1.46 to 1.67 µs at the
+       crossings, with at least 56.5° in the loop bench.
    * - C3
      - 841 µm² of compensation MIM plus 165 µm² of Cint, against about 340 µm² a channel.
      - blocking tiling
@@ -130,7 +132,8 @@ signoff run of this revision, the crossings from `make crossings`, both on the s
      - startup bench: both supplies ramp in 10 µs with the sequencer acting. The stop came from
        ngspice's default chgtol, which is more charge than most nodes hold (design notes).
      - rows startup_settling (at most 200 µs) and startup_first_valid (at most 1 % of full scale):
-       10.9 to 12.6 µs and at most 0.0002 % at the crossings.
+       11.4 to 16.6 µs and at most 0.0002 % at tt, ss_cold and ff_hot, 10.9 to 12.6 µs at the
+       crossings.
    * - C5
      - The linearity bench stopped at 0.27 µs with 'timestep too small' at the three 70 °C, 3.0 V
        crossings.
@@ -144,14 +147,18 @@ signoff run of this revision, the crossings from `make crossings`, both on the s
      - wrong electrode potential
      - The same booster current density in every mode, and offset mirrors kept biased with their
        outputs steered.
-     - bias bench, row electrode_bias_spread (at most 5 mV): 2.9 to 3.7 mV at the crossings.
-       range_change bench, row range_change_window (slowest recovery against its invalid window).
+     - bias bench, row electrode_bias_spread (at most 5 mV): 2.3 to 3.7 mV at tt, ss_cold and
+       ff_hot and at the crossings. range_change bench, row range_change_window: 53.9 to 57.4 % of
+       the window at tt, ss_cold and ff_hot, at most 63.7 % at four crossings; at ss, 3.0 V, 70 °C
+       the bench stops (signoff/pending).
    * - C7
      - R32 with the offset off at zero input left M2 at 0.6 nA, an estimated 10 to 25° of margin.
      - blocking an allowed mode
      - A standing sink of the range's lowest current when a divided range has the offset off.
-     - loop bench cases r4_off, r32_off, r4_subtract and r32_subtract at every corner; the row
-       phase_margin_mismatch holds the worst case in 30 mismatch samples at tt.
+     - loop bench cases r4_off, r32_off, r4_subtract and r32_subtract at every corner (the worst
+       case at ff_hot is R4 subtract at 56.5°). The row phase_margin_mismatch is not measured:
+       3 of its 30 samples lose an operating point; the 27 others give at least 56.7°
+       (signoff/pending).
 
 Review of the repairs
 ---------------------
@@ -198,5 +205,6 @@ Three faults were reported, with simulated figures at tt unless a corner is name
      - rows not measured, a case missing
      - The bias and loop benches start every case with its levels at zero, so a failed operating
        point is flagged, and the bias bench uses gear for ngspice's transient fallback.
-     - bias and loop benches with 30 samples at tt in the signoff run (rows electrode_bias_mismatch
-       and phase_margin_mismatch).
+     - bias and loop benches with 30 samples at tt in the signoff run. Open: with a nodeset near
+       the bias, 2 of 30 bias samples and 3 of 30 loop samples still lose an operating point, now
+       flagged as missing (signoff/pending).

@@ -1,13 +1,9 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from tupintegrator.posts import highgain
+from test_posts import run_post as run_module_post
 
-ROOT = str(Path(__file__).resolve().parents[1])
 LEVELS = np.linspace(0.0, 9e-9, 5)
 READ_TIMES = 25.857e-6 + 2 * 616 / 24e6 * np.arange(5)
 SLOPE = 9.4e7
@@ -22,14 +18,7 @@ def write_table(path, current, col, read_time=READ_TIMES, stop_time=highgain.STO
 
 
 def run_post(folder):
-    env = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "tupintegrator.posts.highgain"], capture_output=True,
-                            text=True, env=env, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_module_post("tupintegrator.posts.highgain", folder)
 
 
 def test_ideal_ramp(tmp_path):
