@@ -288,6 +288,13 @@ Linearity read windows
    The first linearity deck read each level 5 µs late, inside the next level. The read times follow
    the levels of the input now.
 
+Planted loop fault
+   The first planted fault shorted the compensation resistor. The loop bench then read 16.5° at
+   tt, but at ss_cold its operating point failed, and signoff counts a run that gives no value as
+   no catch, so the faults check of the signoff run failed. The planted slip is now the gate
+   capacitor drawn 3 µm wide in place of 30 µm; its operating point is the nominal one, and a
+   scratch run of the loop bench on the patched copy reads 16.4 to 22.3° at tt, ss_cold and ff_hot.
+
 Crossings
 ---------
 

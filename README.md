@@ -66,7 +66,7 @@ prints. The crossings of the specification's ranges are recorded in doc/design_n
 | range and offset changes, share of the invalid window (range_change) | at most 100 % | 55.4 | 57.4 at ss_cold | met |
 | electrode bias, 3σ of 30 samples (bias) | reported | | | not measured: 2 samples lost an operating point |
 | R32 add-mode offset current, mean ± 3σ of 30 samples (offset) | reported | −4.32 to +4.55 % | (tt only) | reported |
-| planted fault: compensation resistor shorted (loop) | caught | | | see the faults check |
+| planted fault: compensation capacitor a tenth of its width (loop) | caught | 22.3° | 16.4° at ff_hot | caught in a scratch run; the run above planted an earlier fault (see design notes) |
 | model agreement, sequencer bench and reset, flow slack and routing | see the limits file | | | not built, pending |
 
 ## Set-up
