@@ -4,6 +4,10 @@ tupintegrator electrode step bench: division 32, offset add, 0 to +4 uA and 0 to
 .include $ROOT/benches/column_line.spice
 .options method=gear
 
+* a start near the bias of the electrode, M2's gate and the booster's drain, as in the loop and bias
+* benches, whose mismatch samples lost operating points without it
+.nodeset v(elec)=0.65 v(gate)=1.45 v(xdut.xinput.booster_drain)=0.8
+
 * supplies
 vdd vdd 0 {vdd}
 
