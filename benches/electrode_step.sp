@@ -2,7 +2,9 @@ tupintegrator electrode step bench: division 32, offset add, 0 to +4 uA and 0 to
 
 .include $ROOT/spice/tia_channel.spice
 .include $ROOT/benches/column_line.spice
-.options method=gear
+.options method=gear rshunt=1e12
+* a 1 Tohm shunt on every node (1 pS, a thousandth of the electrode's own 1 Gohm) in place of the
+* configuration's 1e15 ohm: with 1e15 the operating point at ss_cold needed the transient fallback
 
 * a start near the bias of the electrode, M2's gate and the booster's drain, as in the loop and bias
 * benches, whose mismatch samples lost operating points without it

@@ -132,8 +132,8 @@ netlists (design notes).
      - startup bench: both supplies ramp in 10 µs with the sequencer acting. The stop came from
        ngspice's default chgtol, which is more charge than most nodes hold (design notes).
      - rows startup_settling (at most 200 µs) and startup_first_valid (at most 1 % of full scale):
-       11.4 to 16.6 µs and at most 0.0002 % at tt, ss_cold and ff_hot, 10.9 to 12.6 µs at the
-       crossings.
+       11.4 to 16.7 µs and at most 0.0002 % at tt, ss_cold and ff_hot (signoff run of commit
+       1542854), 10.9 to 12.6 µs at the crossings.
    * - C5
      - The linearity bench stopped at 0.27 µs with 'timestep too small' at the three 70 °C, 3.0 V
        crossings.

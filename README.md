@@ -44,38 +44,41 @@ Noise of the bias source).
 
 ## Results
 
-Figures from one run of `.ci/run` (`signoff run signoff/tupintegrator.toml`) on a clean clone of
-commit c0da941, on the schematics (transistor level with estimated wire loads, no layout extracted
-yet), at the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, 0 °C, wcs passives) and ff_hot (3.6 V,
-70 °C, bcs passives). The bench that makes each figure is named in parentheses. That run ended
-with the row phase_margin_mismatch not measured (see signoff/pending), so it did not sign off.
-Rows that are not met or not built yet are listed in [signoff/pending](signoff/pending), which CI
-prints. The crossings of the specification's ranges are recorded in doc/design_notes.rst.
+Figures from one run of `.ci/run` (`signoff run signoff/tupintegrator.toml`, 17 minutes on 8
+cores) on a clean clone of commit 1542854, on the schematics (transistor level with estimated wire
+loads, no layout extracted yet), at the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, 0 °C, wcs
+passives) and ff_hot (3.6 V, 70 °C, bcs passives). That run ended SIGNOFF OPEN: every row built is
+met, and the rows and parts not built yet are listed in [signoff/pending](signoff/pending), which
+CI prints. The bench that makes each figure is named in parentheses. The next commit gave the
+electrode_step bench a 1 TΩ node shunt so that its operating point converges at ss_cold without
+ngspice's transient fallback; a `signoff sim` of that bench at the same corners gave the same
+figures to four digits. The crossings of the specification's ranges are recorded in
+doc/design_notes.rst (every row met at the five crossings).
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
 | transimpedance, typical (system) | 0.09 to 0.11 mV/pA | 0.0939 | (tt only) | met |
 | transimpedance, every corner (system) | 0.08 to 0.12 mV/pA | 0.0939 | 0.0858 at ss_cold | met |
-| input noise estimate (noise) | at most 6 pA rms | 5.19 | 5.30 at ff_hot | met |
-| input noise, stretch | at most 3 pA rms | 5.19 | 5.30 at ff_hot | stretch, not met |
-| endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.030 | 0.039 at ss_cold | met |
+| input noise estimate, with a degenerated bias source (noise) | at most 6 pA rms | 5.33 | 5.44 at ff_hot | met |
+| input noise, stretch | at most 3 pA rms | 5.33 | 5.44 at ff_hot | stretch, not met |
+| endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.029 | 0.038 at ss_cold | met |
 | gain error, R32 (linearity) | reported | −4.8 % | −13.1 % to +5.1 % | reported |
-| electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 5.99 | 6.56 at ff_hot | met |
+| electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 5.98 | 6.55 at ff_hot | met |
 | electrode settling to 1 mV (electrode_step) | at most 2 µs | 1.55 | 1.57 at ss_cold | met |
 | electrode settling, ss_cold at 70 °C (electrode_step) | at most 2 µs | | 1.63 (ss, 3.0 V, 70 °C) | met |
-| booster phase margin (loop) | at least 45° | 58.7 | 56.5 at ff_hot | met |
-| booster phase margin, 30 mismatch samples (loop) | at least 45° | | 56.7 over 27 samples | not measured, pending |
-| division-32 ratio, mean ± 3σ of 30 samples (division) | within ±6 % | −2.57 to +3.03 | (tt only) | met |
-| power, R32 at +4 µA (power) | at most 150 µW | 136.5 | (tt only) | met |
+| booster phase margin (loop) | at least 45° | 58.9 | 56.5 at ff_hot | met |
+| booster phase margin, worst case in 30 mismatch samples (loop) | at least 45° | 57.7 (lowest of 30) | (tt only) | met |
+| division-32 ratio, mean ± 3σ of 30 samples (division) | within ±6 % | −2.65 to +3.10 | (tt only) | met |
+| power, R32 at +4 µA (power) | at most 150 µW | 137.7 | (tt only) | met |
 | overload recovery (overload) | at most 200 µs | 13.6 | 22.5 at ff_hot | met |
 | highest-gain nonlinearity, 0 to 9 nA (highgain) | at most 1 % of full scale | 0.18 | 0.62 at ff_hot | met |
-| electrode bias spread over every mode (bias) | at most 5 mV | 2.95 | 3.73 at ff_hot | met |
-| start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 16.6 at ss_cold | met |
-| start-up, first valid sample (startup) | at most 1 % of full scale | 0.0001 | 0.0002 at ff_hot | met |
+| electrode bias spread over every mode (bias) | at most 5 mV | 2.96 | 3.75 at ff_hot | met |
+| start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 16.7 at ss_cold | met |
+| start-up, first valid sample (startup) | at most 1 % of full scale | 0 | 0.0002 at ss_cold | met |
 | range and offset changes, share of the invalid window (range_change) | at most 100 % | 55.4 | 57.4 at ss_cold | met |
-| electrode bias, 3σ of 30 samples (bias) | reported | | | not measured: 2 samples lost an operating point |
+| electrode bias in R32 with the offset added, mean ± 3σ of 30 samples (bias) | reported | 0.6446 to 0.6493 V | (tt only) | reported |
 | R32 add-mode offset current, mean ± 3σ of 30 samples (offset) | reported | −4.32 to +4.55 % | (tt only) | reported |
-| planted fault: compensation capacitor a tenth of its width (loop) | caught | 22.3° | 16.4° at ff_hot | caught in a scratch run; the run above planted an earlier fault (see design notes) |
+| planted fault: compensation capacitor a tenth of its width (loop) | caught | 19.9° | 16.5° at ff_hot | caught by the faults check |
 | model agreement, sequencer bench and reset, flow slack and routing | see the limits file | | | not built, pending |
 
 ## Set-up
@@ -102,14 +105,13 @@ signoff/tupintegrator.limits.toml, copied unchanged from the lock.
 
 Every bench is a plain ngspice deck that signoff runs with the kit's models at each corner. The
 configuration adds `gmin=1e-15 rshunt=1e15` to every run, because the default gmin of 1e-12 S puts
-picoamperes on every junction of a channel whose signal is a few nanoamperes. The loop and bias
-benches use a 1e12 Ω shunt, with which their operating points converge at ss_cold and under
-mismatch, and the benches start from nodesets near the bias (design notes). The start-up bench also
-sets chgtol to 1e-18 C, and the benches that run the sequencer in a divided range limit the step to
-20 ns (design notes). In the system,
-linearity and power benches the sequencer runs as XSPICE gates and flip-flops that Yosys
-synthesises from rtl/tia_sequencer.sv, ahead of kit sg13g2_buf_2 and sg13g2_inv_2 drivers at
-vdd_logic and one level shifter for each control line. The noise figure is an estimate from
+picoamperes on every junction of a channel whose signal is a few nanoamperes. The loop, bias and
+electrode_step benches use a 1e12 Ω shunt, with which their operating points converge at ss_cold
+and under mismatch, and the benches start from nodesets near the bias (design notes). The start-up
+bench also sets chgtol to 1e-18 C, and the benches that run the sequencer in a divided range limit
+the step to 20 ns (design notes). In the system, linearity and power benches the sequencer runs
+as XSPICE gates and flip-flops that Yosys synthesises from rtl/tia_sequencer.sv, ahead of kit
+sg13g2_buf_2 and sg13g2_inv_2 drivers at vdd_logic and one level shifter for each control line. The noise figure is an estimate from
 `.noise` of the integration-node current, weighted by the 25 µs window, plus the reset kT/C.
 
 ## Layout of the repository
