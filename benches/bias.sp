@@ -7,12 +7,12 @@ tupintegrator electrode bias bench: the electrode potential at zero input in eve
 * stepping fail, as in r32_off at ss, 3.0 V, 0 C with bcs passives
 .options method=gear rshunt=1e12
 * a 1 Tohm shunt on every node (1 pS, a thousandth of the electrode's own 1 Gohm) in place of the
-* configuration's 1e15 ohm: with 1e15 the operating points of R16 and R32 at ss_cold needed the
-* transient fallback, and with the planted narrow capacitor that fallback stopped too
+* configuration's 1e15 ohm, as in the loop bench: with 1e15 an operating point at ss_cold needed
+* the transient fallback
 
 * a start near the bias of the electrode, M2's gate and the booster's drain: from a start at zero,
-* mismatch samples lost an operating point (the booster pulling M2's gate under the floor with
-* the electrode high), and with these three nodes every sample converges in gmin stepping
+* mismatch samples lost an operating point, and with these nodes and the shunt above every sample
+* converged in gmin stepping in a 30-sample run
 .nodeset v(elec)=0.65 v(gate)=1.45 v(xdut.xinput.booster_drain)=0.8
 
 * supplies
@@ -62,10 +62,9 @@ xcolumn col vdd column_line
 .control
 set num_threads=1
 * where Newton, gmin and source stepping fail, ngspice finds the operating point by a transient:
-* its default of 10 us from zero left some mismatch samples mid-slew (the electrode at 6.7 V), so
-* it runs 1 ms in 100 ns steps: from zero, with every source at its value at once, a sample
-* took over 200 us to leave a state with the electrode near 1.6 V. Its supply ramp is left off:
-* with a ramp, the operating points after it read zero
+* its default of 10 us from zero left mismatch samples of the loop bench mid-slew, so it runs 1 ms
+* in 100 ns steps, as there. Its supply ramp is left off: with a ramp, the operating points after
+* it read zero
 optran 1 1 1 100n 1m 0
 save v(elec) v(vdd)
 op
