@@ -10,10 +10,7 @@ tupintegrator electrode bias bench: the electrode potential at zero input in eve
 * configuration's 1e15 ohm, as in the loop bench: with 1e15 an operating point at ss_cold needed
 * the transient fallback
 
-* a start near the bias of the electrode, M2's gate and the booster's drain: from a start at zero,
-* mismatch samples lost an operating point, and with these nodes and the shunt above every sample
-* converged in gmin stepping in a 30-sample run
-.nodeset v(elec)=0.65 v(gate)=1.45 v(xdut.xinput.booster_drain)=0.8
+.include $ROOT/benches/start_channel.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -6,9 +6,7 @@ tupintegrator electrode step bench: division 32, offset add, 0 to +4 uA and 0 to
 * a 1 Tohm shunt on every node (1 pS, a thousandth of the electrode's own 1 Gohm) in place of the
 * configuration's 1e15 ohm: with 1e15 the operating point at ss_cold needed the transient fallback
 
-* a start near the bias of the electrode, M2's gate and the booster's drain, as in the loop and bias
-* benches, whose mismatch samples lost operating points without it
-.nodeset v(elec)=0.65 v(gate)=1.45 v(xdut.xinput.booster_drain)=0.8
+.include $ROOT/benches/start_channel.spice
 
 * supplies
 vdd vdd 0 {vdd}

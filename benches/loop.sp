@@ -8,10 +8,9 @@ tupintegrator booster loop bench: loop gain at the break between boost and gate,
 * configuration's 1e15 ohm: with 1e15 the operating points of R16 and R32 at ss_cold needed the
 * transient fallback, and with the planted narrow capacitor that fallback stopped too
 
-* a start near the bias of the electrode, M2's gate and the booster's drain: from a start at zero,
-* mismatch samples lost an operating point (the booster pulling M2's gate under the floor with
-* the electrode high), and with these three nodes every sample converges in gmin stepping
-.nodeset v(elec)=0.65 v(gate)=1.45 v(boost)=1.45 v(xdut.xinput.booster_drain)=0.8
+.include $ROOT/benches/start_channel.spice
+* the loop is broken between boost and gate, so boost needs its own start
+.nodeset v(boost)=1.45
 
 * supplies
 vdd vdd 0 {vdd}

@@ -4,9 +4,7 @@ tupintegrator overload bench: a 20 nA spike for one bypass sample, then the elec
 .include $ROOT/benches/column_line.spice
 .options method=gear
 
-* a start near the bias of the electrode, M2's gate and the booster's drain, as in the loop and bias
-* benches, whose mismatch samples lost operating points without it
-.nodeset v(elec)=0.65 v(gate)=1.45 v(xdut.xinput.booster_drain)=0.8
+.include $ROOT/benches/start_channel.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -4,9 +4,7 @@ tupintegrator system bench: highest gain through the sequencer, 0, 3 and 6 nA
 .include $ROOT/benches/column_line.spice
 .options method=gear
 
-* a start near the bias of the electrode, M2's gate and the booster's drain: without it the operating
-* point of the system bench failed at ss, 3.0 V, 0 C with bcs passives, the transient fallback too
-.nodeset v(elec)=0.65 v(xsystem.gate)=1.4 v(xsystem.xchannel.xinput.booster_drain)=0.8
+.include $ROOT/benches/start_system.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -169,7 +169,7 @@ C {lab_pin.sym} 3720 300 0 1 {name=l109 lab=vss}
 T {ceiling} 4500 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4500 -300 0 0 {name=MREFC l=8u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 -270 0 1 {name=l110 lab=ceiling_ref}
-T {feeds the reference in every mode: behind a switch its drain floated at vdd outside bypass, and a steer to vss left the reference to recharge at each change into bypass} 4590 -240 0 0 0.2 0.2 {}
+T {feeds the reference in every mode, so no node floats behind a switch and the reference is settled at each change into bypass} 4590 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4520 -330 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 4480 -300 0 0 {name=l112 lab=ibias}
 C {lab_pin.sym} 4520 -300 0 1 {name=l113 lab=vdd}
