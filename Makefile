@@ -7,9 +7,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl sim test pytest signoff pending crossings clean
+.PHONY: all netlist rtl layout picture sim test pytest signoff pending crossings clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -19,6 +19,39 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
 	  --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# the drawn channel's schematic: its leaves and the level that joins them, as one file
+LEAVES := tia_input tia_mirror tia_offset tia_integrator tia_readout tia_inverter
+netlist: build/netlist/tia_channel.spice
+
+build/netlist/tia_channel.spice: $(patsubst %,build/xschem/%.spice,$(LEAVES)) spice/tia_channel.spice
+	@mkdir -p build/netlist
+	cat $^ > $@
+
+# layout: one Magic script a block, then the channel that stacks and wires them
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := tia_inverter tia_offset tia_input tia_readout tia_integrator tia_mirror
+BLOCK_MAGS := $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).mag)
+
+layout: build/layout/tia_channel/tia_channel.mag
+
+$(BLOCK_MAGS): build/layout/%.mag: layout/shapes.tcl
+	@mkdir -p build/layout && rm -f $@
+	$(MAGIC) layout/$(notdir $*).tcl > build/layout/$(notdir $*).log 2>&1 || true
+	@test -f $@ || { tail -20 build/layout/$(notdir $*).log; echo "no $@"; exit 1; }
+
+$(foreach block,$(BLOCKS),$(eval build/layout/$(block)/$(block).mag: layout/$(block).tcl))
+
+build/layout/tia_channel/tia_channel.mag: layout/tia_channel.tcl $(BLOCK_MAGS)
+	@rm -f $@
+	$(MAGIC) layout/tia_channel.tcl > build/layout/tia_channel.log 2>&1 || true
+	@test -f $@ || { tail -20 build/layout/tia_channel.log; echo "no $@"; exit 1; }
+	@grep '^tia_channel:' build/layout/tia_channel.log
+
+# the layout picture in doc/, drawn from the channel's GDS with KLayout's Python module
+PYTHON_EXE ?= python3
+picture: build/layout/tia_channel/tia_channel.mag
+	$(PYTHON_EXE) -m tupintegrator.layout_picture build/layout/tia_channel/tia_channel.gds doc/layout.png --height 640
 
 rtl: build/rtl/tia_sequencer.vvp build/rtl/tia_sequencer_logic.spice
 

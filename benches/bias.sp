@@ -1,6 +1,5 @@
 tupintegrator electrode bias bench: the electrode potential at zero input in every range and offset mode
 
-.include $ROOT/spice/tia_channel.spice
 .include $ROOT/benches/column_line.spice
 
 * gear also for the transient operating point that ngspice falls back to when gmin and source

@@ -1,6 +1,5 @@
 tupintegrator division bench: division 32 at 1 uA, divided current read at the vreset source
 
-.include $ROOT/spice/tia_channel.spice
 .include $ROOT/benches/column_line.spice
 .options method=gear
 
@@ -23,19 +22,18 @@ vreset_source vreset_source 0 1.2
 rreset_source vreset_source vreset 1k
 creset vreset 0 2p
 
-* static controls through hv inverters: division 32, add, reset and integrate high
-rtie_low tie_low 0 10k
-rtie_high tie_high vdd 10k
-xdrive_bypass vdd 0 tie_high bypass tia_inverter
-xdrive_div4 vdd 0 tie_high div4 tia_inverter
-xdrive_div8 vdd 0 tie_high div8 tia_inverter
-xdrive_div16 vdd 0 tie_high div16 tia_inverter
-xdrive_div32 vdd 0 tie_low div32 tia_inverter
-xdrive_add vdd 0 tie_low add tia_inverter
-xdrive_subtract vdd 0 tie_high subtract tia_inverter
-xdrive_reset vdd 0 tie_low reset tia_inverter
-xdrive_integrate vdd 0 tie_low integrate tia_inverter
-xdrive_select vdd 0 tie_high select tia_inverter
+* static controls through 1 kohm: division 32, add, reset and integrate high
+vhigh high 0 {vdd}
+rbypass bypass 0 1k
+rdiv4 div4 0 1k
+rdiv8 div8 0 1k
+rdiv16 div16 0 1k
+rdiv32 high div32 1k
+radd high add 1k
+rsubtract subtract 0 1k
+rreset high reset 1k
+rintegrate high integrate 1k
+rselect select 0 1k
 
 xdut vdd 0 elec gate gate col vreset ibias ioff bypass div4 div8 div16 div32
 + add subtract reset integrate select tia_channel

@@ -1,6 +1,5 @@
 tupintegrator electrode step bench: division 32, offset add, 0 to +4 uA and 0 to -4 uA with 1 us edges
 
-.include $ROOT/spice/tia_channel.spice
 .include $ROOT/benches/column_line.spice
 .options method=gear rshunt=1e12
 * a 1 Tohm shunt on every node (1 pS, a thousandth of the electrode's own 1 Gohm) in place of the

@@ -1,6 +1,5 @@
 tupintegrator booster loop bench: loop gain at the break between boost and gate, every range at its ends and zero
 
-.include $ROOT/spice/tia_channel.spice
 .include $ROOT/benches/column_line.spice
 
 .options method=gear rshunt=1e12

@@ -1,43 +1,46 @@
 tupintegrator offset bench: add and subtract current in r32 against four times the ioff pin
 
+* operating points as in the loop bench: a 1 Tohm node shunt, a start near the bias for the open
+* booster output and its drain, and a 1 ms transient fallback
+.options method=gear rshunt=1e12
+.nodeset v(boost)=1.45 v(xdut.xinput_booster_drain)=0.8
+
 * supplies
 vdd vdd 0 {vdd}
 
-* electrode held at its bias
+* electrode held at its bias, and M2 held off through the gate pin so that the electrode's
+* source carries the offset current alone (the booster drives boost, which is left open)
 velec elec 0 0.64
+vgate gate 0 0
 
-* references: the 1 uA bias on its pmos diode as in tia_input, ioff at 1.3 uA for 5.2 uA of offset
-xbias ibias ibias vdd vdd sg13_hv_pmos w=1u l=8u ng=1 m=1
+* references: the 1 uA bias into the channel's pmos diode, ioff at 1.3 uA for 5.2 uA of offset
 ibias ibias 0 1u
 ioff ioff 0 1.3u
 
-* division 32, offset lines set for each case below
+* division 32, the sequencer's other lines low, offset lines set for each case below
 vhigh high 0 {vdd}
 rbypass bypass 0 1k
-rbypass_b high bypass_b 1k
 rdiv4 div4 0 1k
-rdiv4_b high div4_b 1k
 rdiv8 div8 0 1k
-rdiv8_b high div8_b 1k
 rdiv16 div16 0 1k
-rdiv16_b high div16_b 1k
 rdiv32 high div32 1k
-rdiv32_b div32_b 0 1k
+rreset reset 0 1k
+rintegrate integrate 0 1k
+rselect select 0 1k
+vreset vreset 0 0.65
+ccolumn col 0 1p
 vadd add_source 0 dc {vdd}
 radd add_source add 1k
-vadd_b add_b_source 0 dc 0
-radd_b add_b_source add_b 1k
 vsubtract subtract_source 0 dc 0
 rsubtract subtract_source subtract 1k
-vsubtract_b subtract_b_source 0 dc {vdd}
-rsubtract_b subtract_b_source subtract_b 1k
 
-xdut vdd 0 elec ioff ibias add add_b subtract subtract_b bypass bypass_b div4 div4_b div8 div8_b
-+ div16 div16_b div32 div32_b tia_offset
+xdut vdd 0 elec boost gate col vreset ibias ioff bypass div4 div8 div16 div32 add subtract
++ reset integrate select tia_channel
 
 .control
 set num_threads=1
 save i(velec) v(vdd)
+optran 1 1 1 100n 1m 0
 op
 let supply = v(vdd)
 let sink = -i(velec)
@@ -46,9 +49,7 @@ print r32_add_error_pct
 
 * subtract, sourced into the electrode
 alter vadd dc=0
-alter vadd_b dc=$&supply
 alter vsubtract dc=$&supply
-alter vsubtract_b dc=0
 op
 let source = i(velec)
 let r32_subtract_error_pct = (source / (4 * 1.3e-6) - 1) * 100

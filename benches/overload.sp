@@ -1,6 +1,5 @@
 tupintegrator overload bench: a 20 nA spike for one bypass sample, then the electrode's recovery
 
-.include $ROOT/spice/tia_channel.spice
 .include $ROOT/benches/column_line.spice
 .options method=gear
 

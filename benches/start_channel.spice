@@ -4,4 +4,4 @@
 * booster pulling M2's gate under the floor with the electrode high); with these three nodes every
 * sample of a 30-sample run converged in gmin stepping
 
-.nodeset v(elec)=0.65 v(gate)=1.45 v(xdut.xinput.booster_drain)=0.8
+.nodeset v(elec)=0.65 v(gate)=1.45 v(xdut.xinput_booster_drain)=0.8

@@ -216,3 +216,32 @@ Three faults were reported, with simulated figures at tt unless a corner is name
        on M2's gate and the booster's drain as well, a 1 TΩ node shunt in those two benches and a
        1 ms fallback (design notes, Operating points under mismatch and at ss_cold). Figures in
        the README's results, from the signoff run.
+
+Drawn channel
+-------------
+
+Case C8 of the plan review, on the bypass node's wiring, was worked through on the drawn channel.
+Figures are from the extracted layout at tt (`signoff sim` of the node_capacitance bench in
+signoff/tia_channel.toml and of the system bench in signoff/tupintegrator.toml).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - C8
+     - With the schematic's 12.86 µm MIM the extracted integration node carried 297.7 fF in bypass
+       against 283.1 fF on the schematic, and the typical transimpedance fell from 0.0939 to
+       0.0911 mV/pA (0.0899 before the ports and control lines were moved, design notes).
+     - margin on transimpedance_typical
+     - M2's drain pin sits at the top of the input block, the mirror's bypass switch and output
+       unit at the foot of the mirror, the readout and the integrate and dump gates between them,
+       and Cint over the foot of the mirror: 33 µm of Metal4 from M2's drain to the bypass switch, 5 µm on to the
+       integrate gates, 17 µm from the node to the follower. The node's buses lie away from iin,
+       and Cint's MIM is trimmed to 12.24 µm (225 fF).
+     - node_capacitance bench and its row in signoff/tia_channel.toml (270 to 291 fF at tt):
+       278.2 fF extracted. System bench: 0.0938 mV/pA at tt, extracted (0.09 to 0.11 row).

@@ -24,11 +24,4 @@ xinv_reset vdd vss reset reset_b tia_inverter
 xinv_integrate vdd vss integrate integrate_b tia_inverter
 xinv_select vdd vss select select_b tia_inverter
 
-* estimated wire loads, to be replaced by the extracted layout
-cwire_elec elec vss 5f
-cwire_gate gate vss 2f
-cwire_drain drain vss 1.5f
-cwire_iout iout vss 1f
-cwire_node node vss 1.5f
-cwire_col col vss 5f
 .ends tia_channel

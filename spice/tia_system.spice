@@ -55,11 +55,10 @@ xshift_subtract vdd vdd_logic vss l_subtract subtract tia_level_shifter
 xchannel vdd vss elec gate gate col vreset ibias ioff bypass div4 div8 div16 div32 add subtract
 + reset integrate select tia_channel
 
-* estimated wire loads of the control lines
+* estimated wire loads of the control lines from the level shifters to the drawn channel
 cwire_reset reset vss 3f
 cwire_integrate integrate vss 3f
 cwire_select select vss 3f
 .ends tia_system
 
-.include $ROOT/spice/tia_channel.spice
 .include $ROOT/build/rtl/tia_sequencer_logic.spice

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {integration capacitor} -460 -260 0 0 0.3 0.3 {}
-T {12.86 um square, 248 fF of area and 2 fF of perimeter} -460 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=C1 model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
+T {12.24 um square, 225 fF of area and 2 fF of perimeter, trimmed for the drawn node's wiring} -460 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=C1 model=cap_cmim w=12.24e-6 l=12.24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 -30 0 0 {name=p1 lab=node}
 C {lab_pin.sym} -400 30 0 0 {name=p2 lab=vss}
 T {reset gate} -160 -260 0 0 0.3 0.3 {}

@@ -14,6 +14,9 @@ SETTLE_WINDOW = 200e-6
 BAND = 1e-3
 # the control lines are 3.3 V levels, judged at the lowest supply's half
 LINE_LEVEL = 1.5
+# a segment ends this long before the next change's edge crosses LINE_LEVEL: the edge's coupling
+# onto the electrode starts while the line is still rising and belongs to the next change
+EDGE_GUARD = 50e-9
 COLUMNS = {"elec": 1, "bypass": 3, "div4": 5, "div32": 7, "add": 9}
 
 # name, time the deck changes the settings, control line and edge that mark the change, invalid window
@@ -52,7 +55,7 @@ def event_figures(time, elec, lines, end_time):
     figures = []
     for index, (name, _, _, _, window) in enumerate(EVENTS):
         start = switches[index]
-        stop = switches[index + 1] if index + 1 < len(EVENTS) else end_time
+        stop = switches[index + 1] - EDGE_GUARD if index + 1 < len(EVENTS) else end_time
         span = BYPASS_SAMPLE if window == SETTLE_WINDOW else DIVIDED_SAMPLE
         if stop - start < 3 * span:
             raise measure.MeasureError(f"the segment after {name} is too short to find its bias")
