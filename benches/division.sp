@@ -1,7 +1,9 @@
 tupintegrator division bench: division 32 at 1 uA, divided current read at the vreset source
 
 .include $ROOT/benches/column_line.spice
-.options method=gear
+* a 1 Tohm node shunt and a 1 ms transient fallback as in the loop bench: on the extracted channel
+* two of 30 mismatch samples reached their operating point only by the short fallback
+.options method=gear rshunt=1e12
 
 .include $ROOT/benches/start_channel.spice
 
@@ -44,6 +46,7 @@ xcolumn col vdd column_line
 .control
 set num_threads=1
 save v(elec) i(vreset_source)
+optran 1 1 1 100n 1m 0
 tran 10n 6u
 
 * average over the last 4 us

@@ -2,7 +2,10 @@ tupintegrator power bench: division 32, tint 1 us, +4 uA, offset add, selected
 
 .include $ROOT/spice/tia_system.spice
 .include $ROOT/benches/column_line.spice
-.options method=gear
+* KLU in place of ngspice's Sparse 1.3, which the extracted channel's wiring capacitance slowed
+* down at ss_cold, and a 1 Tohm node shunt as in the loop bench, without which KLU stopped at the
+* electrode with 'timestep too small'
+.options method=gear klu rshunt=1e12
 
 .include $ROOT/benches/start_system.spice
 

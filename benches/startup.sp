@@ -2,9 +2,13 @@ tupintegrator start-up bench: both supplies from zero with the sequencer acting,
 
 .include $ROOT/spice/tia_system.spice
 .include $ROOT/benches/column_line.spice
-* the schematic needed chgtol 1e-18 C to pass the supply ramp (design notes); the extracted
-* channel's nodes carry their wiring and pass it with ngspice's default, which runs 2.5 times faster
-.options method=gear
+* ngspice's default chgtol of 1e-14 C is more than most nodes here hold (10 fF at 1 V), so the
+* step control ignored their edges while the supplies rose and the transient stopped with
+* 'timestep too small' (ff, 3.6 V, 0 C with bcs passives, extracted); 1e-18 C brings them under it
+* KLU in place of ngspice's Sparse 1.3, which the extracted channel's wiring capacitance slowed
+* down at ss_cold, and a 1 Tohm node shunt as in the loop bench, without which KLU stopped at the
+* electrode with 'timestep too small'
+.options method=gear klu rshunt=1e12 chgtol=1e-18
 
 * supplies ramp from zero in 10 us, from 1 us on
 vdd vdd 0 pwl(0 0 1u 0 11u {vdd})

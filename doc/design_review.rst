@@ -244,4 +244,4 @@ signoff/tia_channel.toml and of the system bench in signoff/tupintegrator.toml).
        integrate gates, 17 µm from the node to the follower. The node's buses lie away from iin,
        and Cint's MIM is trimmed to 12.24 µm (225 fF).
      - node_capacitance bench and its row in signoff/tia_channel.toml (270 to 291 fF at tt):
-       278.2 fF extracted. System bench: 0.0938 mV/pA at tt, extracted (0.09 to 0.11 row).
+       278.2 fF extracted. System bench: 0.0937 mV/pA at tt, extracted (0.09 to 0.11 row).

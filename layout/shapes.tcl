@@ -116,3 +116,14 @@ proc finish {block} {
     select top cell
     writeall force
 }
+
+# a block script starts in its own folder under build/layout, from no stale .mag (Magic's load
+# would reopen one and add to it)
+proc begin {block} {
+    file mkdir build/layout/$block
+    cd build/layout/$block
+    foreach stale [glob -nocomplain *.mag] {
+        file delete $stale
+    }
+    load $block
+}

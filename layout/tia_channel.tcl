@@ -1,9 +1,6 @@
 source [file join [file dirname [info script]] shapes.tcl]
 set root [pwd]
-file mkdir build/layout/tia_channel
-cd build/layout/tia_channel
-foreach stale [glob -nocomplain *.mag] {file delete $stale}
-load tia_channel
+begin tia_channel
 
 set width 20.5
 set gap 1.0

@@ -1,8 +1,5 @@
 source [file join [file dirname [info script]] shapes.tcl]
-file mkdir build/layout/tia_integrator
-cd build/layout/tia_integrator
-foreach stale [glob -nocomplain *.mag] {file delete $stale}
-load tia_integrator
+begin tia_integrator
 
 set width 20.5
 

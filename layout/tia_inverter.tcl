@@ -1,8 +1,5 @@
 source [file join [file dirname [info script]] shapes.tcl]
-file mkdir build/layout/tia_inverter
-cd build/layout/tia_inverter
-foreach stale [glob -nocomplain *.mag] {file delete $stale}
-load tia_inverter
+begin tia_inverter
 
 # cells abut in rows of five: rails, taps and the well run across the whole 3.8 um
 set width 3.8

@@ -1,8 +1,5 @@
 source [file join [file dirname [info script]] shapes.tcl]
-file mkdir build/layout/tia_readout
-cd build/layout/tia_readout
-foreach stale [glob -nocomplain *.mag] {file delete $stale}
-load tia_readout
+begin tia_readout
 
 set width 20.5
 set row 1.4

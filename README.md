@@ -9,11 +9,13 @@ The transimpedance is tint / (Cint × div).
 A regulated cascode holds the electrode at its bias while its common-gate device M2 passes the
 electrode current. A cascoded PMOS mirror divides that current by 4, 8, 16 or 32 (or is bypassed),
 a bipolar offset current is added at the electrode for bipolar ranges, and the result is integrated
-on a 250 fF cap_cmim that a source follower puts on a shared column line. A SystemVerilog sequencer
+on the integration node, whose cap_cmim is trimmed to 225 fF so that with its switches, follower
+and drawn wiring the node holds 278 fF in bypass (extracted), and a source follower puts the node
+on a shared column line. A SystemVerilog sequencer
 in the 1.2 V core logic runs reset, integrate and read through level shifters.
 
-The electrode sits at the same potential in every range and offset mode (within 4 mV on the
-schematic): in bypass the booster runs three devices' worth of current at the same density, and
+The electrode sits at the same potential in every range and offset mode (within 4 mV,
+extracted): in bypass the booster runs three devices' worth of current at the same density, and
 its gain is limited by a resistor to a follower of the electrode. The booster's compensation is a
 300 µm² MOS gate capacitor with a series resistor that is shortened in R16 and R32, so the only MIM
 of the channel is Cint. In a divided range with the offset off, a standing sink from the bias keeps
@@ -28,7 +30,7 @@ while off, with their unused outputs steered to a rail.
  electrode -- elec --+-- M2 (drain) ---------+    | iout
    10 pF || 1 GOhm   |    ^ gate                  v
                      +-> booster         [tia_integrator] -- node -- [tia_readout] -- col
-                        [tia_input]        250 fF MIM, reset to vreset        follower, select
+                        [tia_input]        225 fF MIM, reset to vreset        follower, select
                                                  ^
  clk -> [tia_sequencer] -> sg13g2_buf_2 -> [tia_level_shifter] -> reset, integrate, select, range, offset
 ```
@@ -72,47 +74,52 @@ doc/layout.png, four slices of the column from the foot (left) to the top, made 
 
 ## Results
 
-Figures from one run of `.ci/run` (`signoff run signoff/tupintegrator.toml`, 17 minutes on 8
-cores) on a clean clone of commit 1542854, on the schematics (transistor level with estimated wire
-loads, no layout extracted yet), at the corners tt (3.3 V, 27 °C), ss_cold (3.0 V, 0 °C, wcs
-passives) and ff_hot (3.6 V, 70 °C, bcs passives). That run ended SIGNOFF OPEN: every row built is
-met, and the rows and parts not built yet are listed in [signoff/pending](signoff/pending), which
-CI prints. The bench that makes each figure is named in parentheses. The next commit gave the
-electrode_step bench a 1 TΩ node shunt so that its operating point converges at ss_cold without
-ngspice's transient fallback; a `signoff sim` of that bench at the same corners gave the same
-figures to four digits. The crossings of the specification's ranges are recorded in
-doc/design_notes.rst (every row met at the five crossings).
+Every figure below is from the extracted layout of the channel (with the level shifters and
+core-logic drivers of tia_system as schematics), at the corners tt (3.3 V, 27 °C), ss_cold (3.0 V,
+0 °C, wcs passives) and ff_hot (3.6 V, 70 °C, bcs passives). They come from runs in the main
+checkout on the netlists of the commit that added this table: `signoff run
+signoff/tupintegrator.toml` for the benches that solve with Sparse (electrode_step, loop, noise,
+bias, offset, overload), `signoff sim ... --samples 30` for the division row, and `signoff sim` at
+the three corners for the long transients (system, linearity, highgain, power, startup,
+range_change), which moved to KLU in that commit (design notes, Run time of the long benches).
+The bench that makes each figure is named in parentheses. The drawn channel's own configuration,
+signoff/tia_channel.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, the extracted netlist,
+the node capacitance row and the planted layout fault caught. The rows and parts not built yet are
+listed in [signoff/pending](signoff/pending), which CI prints.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| transimpedance, typical (system) | 0.09 to 0.11 mV/pA | 0.0939 | (tt only) | met |
-| transimpedance, every corner (system) | 0.08 to 0.12 mV/pA | 0.0939 | 0.0858 at ss_cold | met |
-| input noise estimate, with a degenerated bias source (noise) | at most 6 pA rms | 5.33 | 5.44 at ff_hot | met |
-| input noise, stretch | at most 3 pA rms | 5.33 | 5.44 at ff_hot | stretch, not met |
-| endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.029 | 0.038 at ss_cold | met |
-| gain error, R32 (linearity) | reported | −4.8 % | −13.1 % to +5.1 % | reported |
-| electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 5.98 | 6.55 at ff_hot | met |
-| electrode settling to 1 mV (electrode_step) | at most 2 µs | 1.55 | 1.57 at ss_cold | met |
-| electrode settling, ss_cold at 70 °C (electrode_step) | at most 2 µs | | 1.63 (ss, 3.0 V, 70 °C) | met |
-| booster phase margin (loop) | at least 45° | 58.9 | 56.5 at ff_hot | met |
-| booster phase margin, worst case in 30 mismatch samples (loop) | at least 45° | 57.7 (lowest of 30) | (tt only) | met |
-| division-32 ratio, mean ± 3σ of 30 samples (division) | within ±6 % | −2.65 to +3.10 | (tt only) | met |
-| power, R32 at +4 µA (power) | at most 150 µW | 137.7 | (tt only) | met |
-| overload recovery (overload) | at most 200 µs | 13.6 | 22.5 at ff_hot | met |
-| highest-gain nonlinearity, 0 to 9 nA (highgain) | at most 1 % of full scale | 0.18 | 0.62 at ff_hot | met |
-| electrode bias spread over every mode (bias) | at most 5 mV | 2.96 | 3.75 at ff_hot | met |
-| start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 16.7 at ss_cold | met |
-| start-up, first valid sample (startup) | at most 1 % of full scale | 0 | 0.0002 at ss_cold | met |
-| range and offset changes, share of the invalid window (range_change) | at most 100 % | 55.4 | 57.4 at ss_cold | met |
-| electrode bias in R32 with the offset added, mean ± 3σ of 30 samples (bias) | reported | 0.6446 to 0.6493 V | (tt only) | reported |
-| R32 add-mode offset current, mean ± 3σ of 30 samples (offset) | reported | −4.32 to +4.55 % | (tt only) | reported |
-| planted fault: compensation capacitor a tenth of its width (loop) | caught | 19.9° | 16.5° at ff_hot | caught by the faults check |
+| transimpedance, typical (system) | 0.09 to 0.11 mV/pA | 0.0937 | (tt only) | met, extracted |
+| transimpedance, every corner (system) | 0.08 to 0.12 mV/pA | 0.0937 | 0.0864 at ss_cold | met, extracted |
+| input noise estimate, with a degenerated bias source (noise) | at most 6 pA rms | 5.32 | 5.43 at ff_hot | met, extracted |
+| input noise, stretch | at most 3 pA rms | 5.32 | 5.43 at ff_hot | stretch, not met, extracted |
+| endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.017 | 0.038 at ss_cold | met, extracted |
+| gain error, R32 (linearity) | reported | −5.1 % | −12.7 % to +3.8 % | reported, extracted |
+| electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 6.29 | 6.89 at ff_hot | met, extracted |
+| electrode settling to 1 mV (electrode_step) | at most 2 µs | 1.58 | 1.61 at ss_cold | met, extracted |
+| electrode settling, ss_cold at 70 °C (electrode_step) | at most 2 µs | | 1.66 (ss, 3.0 V, 70 °C) | met, extracted |
+| booster phase margin (loop) | at least 45° | 56.1 | 54.3 at ss_cold | met, extracted |
+| booster phase margin, worst case in 30 mismatch samples (loop) | at least 45° | 54.4 (lowest of 30) | (tt only) | met, extracted |
+| division-32 ratio, mean ± 3σ of 30 samples (division) | within ±6 % | −2.95 to +3.48 | (tt only) | met, extracted |
+| power, R32 at +4 µA (power) | at most 150 µW | 140.0 | (tt only) | met, extracted |
+| overload recovery (overload) | at most 200 µs | 13.3 | 22.7 at ff_hot | met, extracted |
+| highest-gain nonlinearity, 0 to 9 nA (highgain) | at most 1 % of full scale | 0.18 | 0.64 at ff_hot | met, extracted |
+| electrode bias spread over every mode (bias) | at most 5 mV | 2.96 | 3.74 at ff_hot | met, extracted |
+| start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 21.3 at ss_cold | met, extracted |
+| start-up, first valid sample (startup) | at most 1 % of full scale | 0 | 0.0007 at ss_cold | met, extracted |
+| range and offset changes, share of the invalid window (range_change) | at most 100 % | 59.8 | 59.8 at tt | met, extracted |
+| electrode bias in R32 with the offset added, mean ± 3σ of 30 samples (bias) | reported | 0.6429 to 0.6495 V | (tt only) | reported, extracted |
+| R32 add-mode offset current, mean ± 3σ of 30 samples (offset) | reported | −2.76 to +2.26 % | (tt only) | reported, extracted |
+| integration node in bypass (node_capacitance, tia_channel.toml) | 270 to 291 fF | 278.2 | (tt only) | met, extracted |
+| channel area (tia_channel.area_um2) | original 3,690 µm² | 7,843 µm² | | 2.1 times the original |
+| planted fault: compensation capacitor a tenth of its width, schematic and layout (loop) | caught | 18.3° | 15.7° at ff_hot | caught by the faults check |
+| planted fault: mirror output via left out (lvs, tia_channel.toml) | caught | LVS mismatch | | caught by the faults check |
 | model agreement, sequencer bench and reset, flow slack and routing | see the limits file | | | not built, pending |
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine of this project's kind (Debian with the IHP
-SG13G2 kit in `$PDK_ROOT`, ngspice, xschem, Icarus Verilog and Yosys):
+SG13G2 kit in `$PDK_ROOT`, ngspice, xschem, Magic, Icarus Verilog and Yosys):
 
 ```
 bash .ci/run        # installs what the project uses, builds everything, runs the tests and signoff
@@ -132,21 +139,26 @@ signoff/tupintegrator.limits.toml, copied unchanged from the lock.
 ## Simulation
 
 Every bench is a plain ngspice deck that signoff runs with the kit's models at each corner. The
-configuration adds `gmin=1e-15 rshunt=1e15` to every run, because the default gmin of 1e-12 S puts
-picoamperes on every junction of a channel whose signal is a few nanoamperes. The loop, bias and
-electrode_step benches use a 1e12 Ω shunt, with which their operating points converge at ss_cold
-and under mismatch, and the benches start from nodesets near the bias (design notes). The start-up
-bench also sets chgtol to 1e-18 C, and the benches that run the sequencer in a divided range limit
-the step to 20 ns (design notes). In the system, linearity and power benches the sequencer runs
-as XSPICE gates and flip-flops that Yosys synthesises from rtl/tia_sequencer.sv, ahead of kit
-sg13g2_buf_2 and sg13g2_inv_2 drivers at vdd_logic and one level shifter for each control line. The noise figure is an estimate from
-`.noise` of the integration-node current, weighted by the 25 µs window, plus the reset kT/C.
+channel is simulated from the netlist that signoff extracts from its layout (devices and wiring
+capacitance; signoff/tupintegrator.toml lists tia_channel with its layout), and only the level
+shifters and the core-logic drivers of tia_system stay schematic, with an estimated load on the
+switched control lines between them and the channel. The configuration adds `gmin=1e-15
+rshunt=1e15` to every run, because the default gmin of 1e-12 S puts picoamperes on every junction
+of a channel whose signal is a few nanoamperes. The loop, bias, offset and electrode_step benches
+use a 1e12 Ω shunt, with which their operating points converge at ss_cold and under mismatch, and
+the benches start from nodesets near the bias (design notes). The benches that run the sequencer
+in a divided range limit the step to 20 ns (design notes). In the system, linearity and power
+benches the sequencer runs as XSPICE gates and flip-flops that Yosys synthesises from
+rtl/tia_sequencer.sv, ahead of kit sg13g2_buf_2 and sg13g2_inv_2 drivers at vdd_logic and one
+level shifter for each control line. The noise figure is an estimate from `.noise` of the
+integration-node current, weighted by the 25 µs window, plus the reset kT/C.
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | xschem/ | leaf schematics, netlisted by `make` into build/xschem/ |
+| layout/ | one Magic script a block and the channel script that stacks and wires them |
 | spice/ | `tia_channel` and `tia_system`, hand-written SPICE above the leaves |
 | benches/ | one ngspice deck for each row |
 | rtl/ | the sequencer |
