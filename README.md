@@ -76,16 +76,13 @@ doc/layout.png, four slices of the column from the foot (left) to the top, made 
 
 Every figure below is from the extracted layout of the channel (with the level shifters and
 core-logic drivers of tia_system as schematics), at the corners tt (3.3 V, 27 °C), ss_cold (3.0 V,
-0 °C, wcs passives) and ff_hot (3.6 V, 70 °C, bcs passives). They come from runs in the main
-checkout on the netlists of the commit that added this table: `signoff run
-signoff/tupintegrator.toml` for the benches that solve with Sparse (electrode_step, loop, noise,
-bias, offset, overload), `signoff sim ... --samples 30` for the division row, and `signoff sim` at
-the three corners for the long transients (system, linearity, highgain, power, startup,
-range_change), which moved to KLU in that commit (design notes, Run time of the long benches).
-The bench that makes each figure is named in parentheses. The drawn channel's own configuration,
-signoff/tia_channel.toml, ended SIGNOFF PASS: zero DRC errors, an LVS match, the extracted netlist,
-the node capacitance row and the planted layout fault caught. The rows and parts not built yet are
-listed in [signoff/pending](signoff/pending), which CI prints.
+0 °C, wcs passives) and ff_hot (3.6 V, 70 °C, bcs passives). They come from one run of `.ci/run`
+(28 minutes on 8 cores) on a clean clone of commit 4e99844: `signoff run` on
+signoff/tupintegrator.toml ended SIGNOFF OPEN, with every row built met and the rest in
+[signoff/pending](signoff/pending), which CI prints, and on signoff/tia_channel.toml SIGNOFF PASS
+(zero DRC errors, an LVS match, the extracted netlist, the node capacitance row and the planted
+layout fault caught). The bench that makes each figure is named in parentheses. The crossings of
+the specification's ranges, on the extracted channel, are recorded in doc/design_notes.rst.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
@@ -105,8 +102,8 @@ listed in [signoff/pending](signoff/pending), which CI prints.
 | overload recovery (overload) | at most 200 µs | 13.3 | 22.7 at ff_hot | met, extracted |
 | highest-gain nonlinearity, 0 to 9 nA (highgain) | at most 1 % of full scale | 0.18 | 0.64 at ff_hot | met, extracted |
 | electrode bias spread over every mode (bias) | at most 5 mV | 2.96 | 3.74 at ff_hot | met, extracted |
-| start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 21.3 at ss_cold | met, extracted |
-| start-up, first valid sample (startup) | at most 1 % of full scale | 0 | 0.0007 at ss_cold | met, extracted |
+| start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 20.5 at ss_cold | met, extracted |
+| start-up, first valid sample (startup) | at most 1 % of full scale | 0.0002 | 0.0002 at ff_hot | met, extracted |
 | range and offset changes, share of the invalid window (range_change) | at most 100 % | 59.8 | 59.8 at tt | met, extracted |
 | electrode bias in R32 with the offset added, mean ± 3σ of 30 samples (bias) | reported | 0.6429 to 0.6495 V | (tt only) | reported, extracted |
 | R32 add-mode offset current, mean ± 3σ of 30 samples (offset) | reported | −2.76 to +2.26 % | (tt only) | reported, extracted |
