@@ -67,6 +67,16 @@ build/rtl/tia_sequencer.json: $(RTL) spice/tia_sequencer_logic.ys
 build/rtl/tia_sequencer_logic.spice: build/rtl/tia_sequencer.json tupintegrator/xspice_logic.py
 	$(PYTHON) -m tupintegrator.xspice_logic $< tia_sequencer $@
 
+# the sequencer's self-checking bench around the channel model, then its reset test; compiled at
+# every run, so that a patched copy never runs an older build
+.PHONY: sequencer-bench
+sequencer-bench:
+	@mkdir -p build/sequencer
+	iverilog -g2012 -o build/sequencer/sequencer_tb.vvp $(RTL) model/tia_channel.sv benches/sequencer_tb.sv
+	iverilog -g2012 -o build/sequencer/sequencer_reset_tb.vvp $(RTL) benches/sequencer_reset_tb.sv
+	vvp -n build/sequencer/sequencer_tb.vvp
+	vvp -n build/sequencer/sequencer_reset_tb.vvp
+
 sim: all
 	signoff sim signoff/tupintegrator.toml system --corner tt
 
@@ -75,6 +85,22 @@ CROSSING_BENCHES := loop electrode_step bias division overload offset system hig
 
 crossings: all
 	signoff sim signoff/crossings/tupintegrator.toml $(CROSSING_BENCHES) -j 8 --out build/crossings
+
+# records too long for CI, on the real-number model with the model bench's fit at tt; the fit is
+# made again at every run and the records are written to build/model/
+MODEL_FIT := build/model/fit/spec/model/tt/channel_parameters.json
+
+.PHONY: model-fit model-linearity model-noise
+model-fit: all
+	rm -rf build/model/fit
+	signoff sim signoff/tupintegrator.toml model --corner tt --out build/model/fit
+	@test -f $(MODEL_FIT) || { echo "no $(MODEL_FIT)"; exit 1; }
+
+model-linearity: model-fit
+	$(PYTHON) -m tupintegrator.model_records linearity $(MODEL_FIT) build/model
+
+model-noise: model-fit
+	$(PYTHON) -m tupintegrator.model_records noise $(MODEL_FIT) build/model
 
 pytest:
 	$(PYTHON) -m pytest -q tests

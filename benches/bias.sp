@@ -4,7 +4,8 @@ tupintegrator electrode bias bench: the electrode potential at zero input in eve
 
 * gear also for the transient operating point that ngspice falls back to when gmin and source
 * stepping fail, as in r32_off at ss, 3.0 V, 0 C with bcs passives
-.options method=gear rshunt=1e12
+.options method=gear rshunt=1e12 klu noopiter gminfactor=2
+* gmin stepping straight away, in steps of 2, as in the loop bench
 * a 1 Tohm shunt on every node (1 pS, a thousandth of the electrode's own 1 Gohm) in place of the
 * configuration's 1e15 ohm, as in the loop bench: with 1e15 an operating point at ss_cold needed
 * the transient fallback
@@ -62,14 +63,12 @@ set num_threads=1
 * in 100 ns steps, as there. Its supply ramp is left off: with a ramp, the operating points after
 * it read zero
 optran 1 1 1 100n 1m 0
-save v(elec) v(vdd)
-op
-set supply_plot = $curplot
+save v(elec)
 
 * modes: range (0 is bypass), offset (0 off, 1 add, 2 subtract), ioff pin current and input. The
 * subtract cases take the input that leaves M2 at its range's lowest current.
 setplot const
-let supply = {$supply_plot}.v(vdd)
+let supply = @vdd[dc]
 compose case_range values 0 0 4 8 16 32 4 8 16 32 4 32
 compose case_offset values 0 1 1 1 1 1 0 0 0 0 2 2
 compose case_ioff values 0 1.25n 0.1625u 0.325u 0.65u 1.3u 0 0 0 0 0.1625u 1.3u

@@ -3,7 +3,7 @@ tupintegrator division bench: division 32 at 1 uA, divided current read at the v
 .include $ROOT/benches/column_line.spice
 * a 1 Tohm node shunt and a 1 ms transient fallback as in the loop bench: on the extracted channel
 * two of 30 mismatch samples reached their operating point only by the short fallback
-.options method=gear rshunt=1e12
+.options method=gear klu rshunt=1e12
 
 .include $ROOT/benches/start_channel.spice
 

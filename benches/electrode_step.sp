@@ -1,7 +1,7 @@
 tupintegrator electrode step bench: division 32, offset add, 0 to +4 uA and 0 to -4 uA with 1 us edges
 
 .include $ROOT/benches/column_line.spice
-.options method=gear rshunt=1e12
+.options method=gear klu rshunt=1e12
 * a 1 Tohm shunt on every node (1 pS, a thousandth of the electrode's own 1 Gohm) in place of the
 * configuration's 1e15 ohm: with 1e15 the operating point at ss_cold needed the transient fallback
 
@@ -52,7 +52,7 @@ xcolumn col vdd column_line
 .control
 set num_threads=1
 save v(elec)
-tran 5n 66u 0 5n
+tran 20n 66u 0 20n
 wrdata electrode_step.dat v(elec)
 .endc
 .end

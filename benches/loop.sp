@@ -2,7 +2,11 @@ tupintegrator booster loop bench: loop gain at the break between boost and gate,
 
 .include $ROOT/benches/column_line.spice
 
-.options method=gear rshunt=1e12
+.options method=gear rshunt=1e12 klu noopiter gminfactor=2 keepopinfo
+* Every operating point here is found by gmin stepping, so the direct Newton attempt is skipped
+* (noopiter). Steps of 2 in place of 10 converge in fewer iterations in all, and keepopinfo keeps
+* the operating point that each ac analysis solves first, so the bias check reads it rather than
+* solving it once more.
 * a 1 Tohm shunt on every node (1 pS, a thousandth of the electrode's own 1 Gohm) in place of the
 * configuration's 1e15 ohm: with 1e15 the operating points of R16 and R32 at ss_cold needed the
 * transient fallback, and with the planted narrow capacitor that fallback stopped too
@@ -66,15 +70,13 @@ set num_threads=1
 * took over 200 us to leave a state with the electrode near 1.6 V. Its supply ramp is left off:
 * with a ramp, the operating points after it read zero
 optran 1 1 1 100n 1m 0
-save v(gate) v(elec) v(vdd) i(vprobe)
-op
-set supply_plot = $curplot
+save v(gate) v(elec) i(vprobe)
 
 * operating points: offset off in bypass, add mode at the ends and zero of each divided range, then
 * the divided ranges with the offset off at zero input and subtract mode at the range's lowest M2 current
 * the case vectors are kept in the const plot, because every analysis can read it
 setplot const
-let supply = {$supply_plot}.v(vdd)
+let supply = @vdd[dc]
 compose case_range values 0 0 4 4 4 8 8 8 16 16 16 32 32 32 4 32 4 32
 compose case_offset values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 0 0 2 2
 * negative entries are in parentheses, because compose reads '9n -0.5u' as a difference
@@ -105,23 +107,30 @@ foreach case bypass_zero bypass_full r4_neg r4_zero r4_pos r8_neg r8_zero r8_pos
   alter iin dc=$&iin_level
   alter ioff dc=$&ioff_level
 
-  * bias check; a failed operating point leaves the levels at zero, so the case writes no file
+  * voltage injection, then current injection
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 10 100 300meg
+  set voltage_plot = $curplot
+
+  * bias check on the operating point of that analysis, the plot before it; a failed operating
+  * point leaves the levels at zero, so the case writes no file
+  setplot previous
+  set op_plot = $curplot
+  setplot const
   let electrode_level = 0
   let gate_level = 0
-  op
-  let electrode_level = v(elec)
-  let gate_level = v(gate)
+  let op_points = length({$op_plot}.v(elec))
+  if op_points eq 1
+    let electrode_level = {$op_plot}.v(elec)
+    let gate_level = {$op_plot}.v(gate)
+  end
   echo case $case electrode $&electrode_level gate $&gate_level
   set valid = 0
   if electrode_level > 0.4 & electrode_level < 1.0 & gate_level > electrode_level
     set valid = 1
   end
 
-  * voltage injection, then current injection
-  alter vprobe acmag=1
-  alter iprobe acmag=0
-  ac dec 10 100 300meg
-  set voltage_plot = $curplot
   alter vprobe acmag=0
   alter iprobe acmag=1
   ac dec 10 100 300meg

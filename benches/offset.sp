@@ -1,8 +1,9 @@
 tupintegrator offset bench: add and subtract current in r32 against four times the ioff pin
 
 * operating points as in the loop bench: a 1 Tohm node shunt, a start near the bias for the open
-* booster output and its drain, and a 1 ms transient fallback
-.options method=gear rshunt=1e12
+* booster output and its drain, gmin stepping straight away in steps of 2, and a 1 ms transient
+* fallback
+.options method=gear rshunt=1e12 klu noopiter gminfactor=2
 .nodeset v(boost)=1.45 v(xdut.xinput_booster_drain)=0.8
 
 * supplies

@@ -52,7 +52,10 @@ xcolumn col vdd column_line
 .control
 set num_threads=1
 save v(col) v(sample_done) v(sample_valid) v(elec)
-tran 20n 325u
+* a 50 ns step limit, as in the highest-gain bench, since only bypass samples are run here; the
+* benches with divided-range samples keep 20 ns, because a longer limit stopped them with
+* 'timestep too small' at the end of the first R32 integration
+tran 20n 325u 0 50n
 wrdata startup_elec.dat v(elec)
 
 * the read of every sample, with its valid flag

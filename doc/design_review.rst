@@ -65,8 +65,10 @@ Plan review
      - wrong data marked valid
      - The sequencer keeps samples invalid for 200 µs after a change into bypass, after power-up and
        after a saturated bypass sample.
-     - the sequencer's invalid window is in rtl/tia_sequencer.sv. Its self-checking bench and the
-       transistor run of the R32 to bypass change are not built yet.
+     - the sequencer's invalid windows are in rtl/tia_sequencer.sv, and its self-checking bench
+       (benches/sequencer_tb.sv, row sequencer_bench) checks each window's exact length. The
+       range_change bench runs the R32 to bypass change on the extracted channel (row
+       range_change_window).
    * - R8
      - An overload past −FS in R32 cuts M2 off and the booster discharges its compensation toward
        0 V, so the electrode falls about 0.5 V for 2 to 14 µs after the input returns.
@@ -189,7 +191,8 @@ Three faults were reported, with simulated figures at tt unless a corner is name
        into bypass. Parking the off sink output at the electrode's potential would shorten it and
        is not done yet.
      - range_change bench: its bypass add on and off events are judged against the 200 µs wait.
-       The sequencer's own bench, which will check the wait, is not built yet.
+       The sequencer's bench checks the wait (8 invalid samples at 25 µs after an offset change in
+       bypass, each way).
    * - F2
      - Noise at 9 nA in bypass: with the pull-up gone, the three mirrored load units pass the ibias
        diode's noise again (2.39 pA of the 5.03 pA window noise, the boosters 3.03, M2 2.22). The
@@ -244,4 +247,97 @@ signoff/tia_channel.toml and of the system bench in signoff/tupintegrator.toml).
        integrate gates, 17 µm from the node to the follower. The node's buses lie away from iin,
        and Cint's MIM is trimmed to 12.24 µm (225 fF).
      - node_capacitance bench and its row in signoff/tia_channel.toml (270 to 291 fF at tt):
-       278.2 fF extracted. System bench: 0.0937 mV/pA at tt, extracted (0.09 to 0.11 row).
+       278.2 fF extracted. System bench: 0.0937 mV/pA at tt with the channel extracted (0.09 to
+       0.11 row; signoff's table says met on the schematic, because the level shifters and the
+       core-logic drivers are schematics).
+
+Sequencer
+---------
+
+Case C9 of the first-cut review was worked through when the sequencer was completed. The status
+comes from the sequencer bench (`signoff sim signoff/tupintegrator.toml sequencer`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - C9
+     - The column converter reports sample k's saturation only during sample k+1, but the
+       sequencer sampled the flag at the last read clock and decided validity at the start of
+       the sample, so sample k+1 was marked valid while the electrode was still 3.7 to 9.7 mV
+       below its bias (11 to 36 µs to recover at the crossings). Outside bypass the flag was
+       ignored, while one R32 overload at −6 µA took 1.83 µs to recover against a 1.67 µs sample.
+     - wrong data marked valid
+     - The flag is latched on every clock edge of a sample. A flag seen up to the edge on which
+       select rises makes the sample in progress invalid, and any flag in a sample starts a
+       window at its end: 200 µs if that sample or the one it reports ran in bypass, 10 µs in the
+       divided ranges. The flag's timing is in the datasheet (Timing).
+     - sequencer bench, row sequencer_bench: exact window lengths after a bypass overload (9
+       samples at 25 µs, 121 at 1 µs), an R32 and an R4 overload (7 samples at 1 µs) and a flag
+       during the read (1 valid, then 6 invalid), and 60 random changes and flags: 0 failures.
+
+Review of the saturation flag
+-----------------------------
+
+The flag's new protocol changed the sequencer's behaviour, so it was reviewed by a reviewer who had
+no part in it and worked concrete cases through the RTL, its gate netlist in Icarus and three
+scratch transistor runs of the extracted channel (phases driven with the sequencer's timing, R32
+and R4 at tint 1 µs). Three faults were reported. Figures of the first two are from those runs at
+tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - S1
+     - A flag that arrives during the read of sample k+1 leaves k+1 marked valid, because validity
+       is decided at the start of the read. R32 with −6 µA for one sample: the electrode is back
+       within 1 mV 1.31 µs after the input returns (1.33 µs at ss_cold, 1.10 µs at ff_hot), and
+       sample k+1 reads 64.6 mV high, about 6.8 % of the ±4 µA span (46.6 mV at ss_cold, 26.6 mV
+       at ff_hot).
+     - wrong data marked valid
+     - A deadline for the converter: the flag of sample k must be high on a clock edge of sample
+       k+1 no later than the edge on which select rises (27 clocks at 1 µs). A later flag cannot
+       withdraw k+1, and it still starts the window for the samples after it. The datasheet states
+       the deadline (Timing).
+     - sequencer bench: the converter model meets the deadline, and a case with the flag past the
+       deadline checks the window that follows.
+   * - S2
+     - An underrange was never flagged: the bench's converter flagged only reads near the top of
+       a divided range, so an R32 sample at −6 µA (read 0.51 to 0.60 V below the quiet level, past
+       −FS) gave no window, and the next sample, 64.6 mV off, was marked valid.
+     - wrong data marked valid
+     - `saturated` is defined as a read outside the range's output span at either end, and the
+       bench's converter flags both ends, with the R32 −6 µA case and a bypass case past full
+       scale.
+     - sequencer bench. No transistor bench drives the flag in a divided range yet (signoff/pending).
+   * - S3
+     - The reset test passed with the reset of settle_left or invalid_left removed (0 unknown
+       outputs, while the main bench failed about 8,300 times), because it changed a setting or
+       pulsed the flag about one clock in ten, so no window expired and sample_valid was never high.
+     - verification gap
+     - After each reset the settings are held for more than 4,800 clocks and two samples, in bypass
+       and in a divided range, random changes are rare, and a test in which sample_valid is never
+       high fails.
+     - reset test (row sequencer_reset), with the two mutants run on scratch copies.
+
+The reviewer also checked and found sound: the phase timing, the flag latching, the divided
+window against the measured recovery (the first valid sample after a flag starts 11.67 µs after
+the flagged sample ends, against at most 1.95 µs of recovery in the runs), flags held over several
+samples, a range change in the same sample as a flag, the first sample after reset, tint changes,
+the gate netlist of `make rtl` (converted back to Verilog, it passes the bench and the reset test),
+and the post steps of the range-change, start-up and overload benches. A flagged bypass sample at
+25 µs now leaves 231 µs before the first valid sample, against 205 µs before. A 200 nA bypass
+overload, which takes 345 µs to recover (a scratch run of the extracted channel, still open in
+signoff/pending), is not covered either way. Not checked: R4 at ss_cold and ff_hot, R8 and
+R16, subtract mode, a negative input in bypass, a bypass overload at tint 1 µs on transistors.

@@ -42,6 +42,11 @@ module tia_sequencer #(
 
   localparam int INVALID_SAMPLES = 2;
 
+  // After an R32 overload past full scale the electrode was back within 1 mV 1.83 us after the
+  // input returned, against a 1.67 us sample. That is one run at tt, so the window is about five
+  // times it (10 us, six samples at the shortest tint).
+  localparam int SATURATED_CLOCKS = 240;
+
   phase_t       phase;
   logic [9:0]   count;
   logic [9:0]   integrate_clocks;
@@ -50,7 +55,12 @@ module tia_sequencer #(
   logic [1:0]   tint_active;
   logic [1:0]   invalid_left;
   logic [12:0]  settle_left;
+  logic [12:0]  settle_count;
   logic         current_valid;
+  logic [2:0]   range_previous;
+  logic         saturated_seen;
+  logic         settle_long;
+  logic         settle_short;
   logic [2:0]   range_next;
   logic [1:0]   offset_next;
 
@@ -100,39 +110,62 @@ module tia_sequencer #(
   wire sample_start = (phase == PHASE_RESET) && (count == '0);
   wire read_last = (phase == PHASE_READ) && (count == 10'(READ_CLOCKS - 1));
 
+  // The column converter reports a sample k whose read fell outside its range's output span, at
+  // either end, by holding saturated high on at least one rising clock edge of sample k+1 no later
+  // than the edge on which select rises. That edge comes 3 + N clocks after the sample starts, for
+  // N integrate clocks, which leaves the conversion 27 clocks (1.125 us) at 1 us. A sample runs
+  // from the edge on which reset_n falls (for the first sample, the first edge after rst_n rises)
+  // to the next such edge, and every edge of sample n latches the flag. A flag seen up to and
+  // including the edge on which select rises marks sample n itself invalid. A flag seen at any
+  // edge of sample n starts a window at the boundary that ends sample n: a sample that starts
+  // fewer than SETTLE_CLOCKS after it is invalid if sample n or the sample it reports ran in
+  // bypass, fewer than SATURATED_CLOCKS otherwise. A flag past the deadline cannot withdraw sample
+  // n, which is already marked valid, and only starts the window. Power-up, a change into bypass
+  // and an offset change in bypass start a SETTLE_CLOCKS window at the boundary where they take
+  // effect. The inputs are taken as synchronous to clk.
+  always_comb begin
+    settle_count = (settle_left != '0) ? settle_left - 13'd1 : '0;
+    // an offset change at the highest gain leaves a few fC on the electrode that only nA can
+    // remove, so it waits as long as a change into bypass
+    settle_long = (range_next == RANGE_BYPASS &&
+                   (range_active != RANGE_BYPASS || offset_next != offset_active)) ||
+                  (saturated_seen &&
+                   (range_active == RANGE_BYPASS || range_previous == RANGE_BYPASS));
+    settle_short = saturated_seen && (settle_count < 13'(SATURATED_CLOCKS - 1));
+  end
+
   // settings are taken at the start of every sample, the first one after reset included
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       range_active <= RANGE_BYPASS;
+      range_previous <= RANGE_BYPASS;
       offset_active <= 2'd0;
       tint_active <= 2'd3;
       invalid_left <= 2'(INVALID_SAMPLES);
       settle_left <= 13'(SETTLE_CLOCKS);
       current_valid <= 1'b0;
+      saturated_seen <= 1'b0;
     end else begin
-      if (settle_left != '0) settle_left <= settle_left - 13'd1;
-
-      if (read_last && saturated && range_active == RANGE_BYPASS)
-        settle_left <= 13'(SETTLE_CLOCKS);
+      settle_left <= settle_count;
+      if (saturated) saturated_seen <= 1'b1;
 
       if (sample_start) begin
         range_active <= range_next;
+        range_previous <= range_active;
         offset_active <= offset_next;
         tint_active <= tint_select;
+        saturated_seen <= saturated;
 
         if (range_next != range_active || offset_next != offset_active) begin
           current_valid <= 1'b0;
           invalid_left <= 2'(INVALID_SAMPLES - 1);
         end else begin
-          current_valid <= (invalid_left == '0) && (settle_left == '0);
+          current_valid <= (invalid_left == '0) && (settle_left == '0) && !saturated_seen;
           if (invalid_left != '0) invalid_left <= invalid_left - 2'd1;
         end
 
-        // an offset change at the highest gain leaves a few fC on the electrode that only nA can
-        // remove, so it waits as long as a change into bypass
-        if (range_next == RANGE_BYPASS &&
-            (range_active != RANGE_BYPASS || offset_next != offset_active))
-          settle_left <= 13'(SETTLE_CLOCKS);
+        if (settle_long) settle_left <= 13'(SETTLE_CLOCKS - 1);
+        else if (settle_short) settle_left <= 13'(SATURATED_CLOCKS - 1);
       end
     end
   end
@@ -166,7 +199,8 @@ module tia_sequencer #(
       div32 <= (range_active == RANGE_DIV32);
       add <= (offset_active == OFFSET_ADD);
       subtract <= (offset_active == OFFSET_SUBTRACT);
-      sample_valid <= (phase == PHASE_READ) && current_valid;
+      if (phase != PHASE_READ) sample_valid <= 1'b0;
+      else if (count == '0) sample_valid <= current_valid && !saturated_seen && !saturated;
       sample_done <= read_last;
     end
   end
