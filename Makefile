@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl layout picture sim test pytest signoff pending crossings clean
+.PHONY: all netlist rtl layout picture plots sim test pytest signoff pending crossings clean
 
 all: netlist rtl layout
 
@@ -101,6 +101,10 @@ model-linearity: model-fit
 
 model-noise: model-fit
 	$(PYTHON) -m tupintegrator.model_records noise $(MODEL_FIT) build/model
+
+# the datasheet's curves in doc/, drawn from the run folders of the last signoff run
+plots:
+	$(PYTHON) -m tupintegrator.datasheet_plots build/signoff/tupintegrator/spec doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -124,7 +124,13 @@ make sim            # the main job: the whole channel with its sequencer at the 
 ```
 
 `make test` is the test command that `.ci/run` calls: pytest, then `signoff run` on each
-configuration in signoff/, then the pending list.
+configuration in signoff/, then the pending list. `.ci/run` prints the CPU time that it took.
+
+Other targets: `make crossings` runs the shortest bench of each block at five crossings of the
+specification's ranges (outside CI), `make model-linearity` and `make model-noise` run the records
+that are too long for CI on the real-number model (doc/model.rst), and `make plots` draws the
+datasheet's curves into doc/ from the run folders of the last `signoff run`
+(tupintegrator/datasheet_plots.py, which needs the `plot` extra, matplotlib).
 
 ## Sign-off
 
@@ -150,6 +156,14 @@ rtl/tia_sequencer.sv, ahead of kit sg13g2_buf_2 and sg13g2_inv_2 drivers at vdd_
 level shifter for each control line. The noise figure is an estimate from `.noise` of the
 integration-node current, weighted by the 25 µs window, plus the reset kT/C.
 
+The model bench fits the real-number model (model/tia_channel.sv) at each corner from DC sweeps
+and short transients of the extracted channel, runs it in Icarus under the sequencer's RTL with
+the system bench's stimulus, and compares its highest-gain transimpedance with its own transistor
+run (doc/model.rst). The sequencer bench runs a self-checking testbench around the model and a
+reset test in Icarus, and the flow bench takes the sequencer through the stock OpenROAD flow for
+ihp-sg13g2 (flow/run.sh) and times the routed design at the kit's slow and fast libraries with a
+5 % derate.
+
 ## Layout of the repository
 
 | folder | content |
@@ -159,7 +173,9 @@ integration-node current, weighted by the 25 µs window, plus the reset kT/C.
 | spice/ | `tia_channel` and `tia_system`, hand-written SPICE above the leaves |
 | benches/ | one ngspice deck for each row |
 | rtl/ | the sequencer |
-| tupintegrator/ | measurement code, and the post steps of the benches |
+| model/ | the real-number model, its testbenches and the model bench's decks |
+| flow/ | the OpenROAD flow script and its settings for the sequencer |
+| tupintegrator/ | measurement and fitting code, the post steps of the benches, the model bench and the datasheet's plots |
 | tests/ | pytest tests of the measurement code, with their inputs in tests/cases/ |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | the design review, the design notes and the datasheet |
+| doc/ | the datasheet, the model's description, the design review and the design notes |
