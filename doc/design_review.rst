@@ -28,10 +28,10 @@ Plan review
      - system bench at every corner: 0.0939 mV/pA at tt, 0.0857 at ss_cold and 0.1036 at ff_hot,
        met on the schematic. The lower step is still 4 % compressed at tt (design notes).
    * - R2
-     - A follower |Vgs| of 0.7 V was assumed, while slow hv PMOS at 0 °C needs 0.85 to 1.0 V, so a
+     - A follower \|Vgs\| of 0.7 V was assumed, while slow hv PMOS at 0 °C needs 0.85 to 1.0 V, so a
        2.0 V node leaves 0.05 V for the column source at 3.0 V.
      - blocking at ss_cold
-     - |Vgs| budgeted at 0.9 V, reset level 0.65 V in R4 to R32 and 1.85 V in bypass.
+     - \|Vgs\| budgeted at 0.9 V, reset level 0.65 V in R4 to R32 and 1.85 V in bypass.
      - linearity bench at ss_cold: 0.046 % of full scale, met on the schematic. The crossing run
        (ss, 3.0 V, 0 °C, bcs MIM) is not run yet.
    * - R3
@@ -279,7 +279,8 @@ comes from the sequencer bench (`signoff sim signoff/tupintegrator.toml sequence
        divided ranges. The flag's timing is in the datasheet (Timing).
      - sequencer bench, row sequencer_bench: exact window lengths after a bypass overload (9
        samples at 25 µs, 121 at 1 µs), an R32 and an R4 overload (7 samples at 1 µs) and a flag
-       during the read (1 valid, then 6 invalid), and 60 random changes and flags: 0 failures.
+       past its deadline (1 valid, then 6 invalid), and 60 random changes and flags: 0 failures
+       in the signoff run of `.ci/run` on commit 9e870a2, met.
 
 Review of the saturation flag
 -----------------------------
@@ -311,7 +312,7 @@ tt unless a corner is named.
        withdraw k+1, and it still starts the window for the samples after it. The datasheet states
        the deadline (Timing).
      - sequencer bench: the converter model meets the deadline, and a case with the flag past the
-       deadline checks the window that follows.
+       deadline checks the window that follows (0 failures in the signoff run on commit 9e870a2).
    * - S2
      - An underrange was never flagged: the bench's converter flagged only reads near the top of
        a divided range, so an R32 sample at −6 µA (read 0.51 to 0.60 V below the quiet level, past
@@ -320,7 +321,9 @@ tt unless a corner is named.
      - `saturated` is defined as a read outside the range's output span at either end, and the
        bench's converter flags both ends, with the R32 −6 µA case and a bypass case past full
        scale.
-     - sequencer bench. No transistor bench drives the flag in a divided range yet (signoff/pending).
+     - sequencer bench (7 invalid samples after the R32 −6 µA sample, 9 after the bypass one; with
+       the old top-only converter 16 failures). No transistor bench drives the flag in a divided
+       range yet (signoff/pending).
    * - S3
      - The reset test passed with the reset of settle_left or invalid_left removed (0 unknown
        outputs, while the main bench failed about 8,300 times), because it changed a setting or
@@ -329,7 +332,9 @@ tt unless a corner is named.
      - After each reset the settings are held for more than 4,800 clocks and two samples, in bypass
        and in a divided range, random changes are rare, and a test in which sample_valid is never
        high fails.
-     - reset test (row sequencer_reset), with the two mutants run on scratch copies.
+     - reset test (row sequencer_reset): 0 unknown outputs in the signoff run on commit 9e870a2.
+       With the reset of settle_left or of invalid_left removed (scratch copies) it now reports
+       11,494 and 209.
 
 The reviewer also checked and found sound: the phase timing, the flag latching, the divided
 window against the measured recovery (the first valid sample after a flag starts 11.67 µs after

@@ -74,44 +74,61 @@ doc/layout.png, four slices of the column from the foot (left) to the top, made 
 
 ## Results
 
-Every figure below is from the extracted layout of the channel (with the level shifters and
-core-logic drivers of tia_system as schematics), at the corners tt (3.3 V, 27 °C), ss_cold (3.0 V,
-0 °C, wcs passives) and ff_hot (3.6 V, 70 °C, bcs passives). They come from one run of `.ci/run`
-(28 minutes on 8 cores) on a clean clone of commit 4e99844: `signoff run` on
-signoff/tupintegrator.toml ended SIGNOFF OPEN, with every row built met and the rest in
-[signoff/pending](signoff/pending), which CI prints, and on signoff/tia_channel.toml SIGNOFF PASS
-(zero DRC errors, an LVS match, the extracted netlist, the node capacitance row and the planted
-layout fault caught). The bench that makes each figure is named in parentheses. The crossings of
-the specification's ranges, on the extracted channel, are recorded in doc/design_notes.rst.
+The figures below come from one run of `.ci/run` on a clean clone of commit 9e870a2 (29 minutes
+on 8 cores, 188.7 CPU-minutes). `signoff run` ended SIGNOFF PASS on signoff/tupintegrator.toml
+(25 of 25 rows, three planted faults caught) and on signoff/tia_channel.toml (zero DRC errors, an
+LVS match, the extracted netlist, the node capacitance row and the planted layout fault caught).
+The corners are tt (3.3 V, 27 °C), ss_cold (3.0 V, 0 °C, wcs passives) and ff_hot (3.6 V, 70 °C,
+bcs passives). The channel is simulated from its extracted layout in every transistor bench. The status
+column quotes signoff's own table (build/signoff/tupintegrator/spec/table.md): it says "met on the
+schematic" for every row whose deck includes tia_system, because the level shifters and the
+core-logic drivers there are simulated from their netlists. The datasheet (doc/datasheet.rst) has
+every figure by corner, the electrode bias by mode, the mismatch figures and the main curves.
 
-| row | limit | tt | worst corner | status |
+| row (bench) | limit | tt | worst corner | signoff's status |
 |---|---|---|---|---|
-| transimpedance, typical (system) | 0.09 to 0.11 mV/pA | 0.0937 | (tt only) | met, extracted |
-| transimpedance, every corner (system) | 0.08 to 0.12 mV/pA | 0.0937 | 0.0864 at ss_cold | met, extracted |
-| input noise estimate, with a degenerated bias source (noise) | at most 6 pA rms | 5.32 | 5.43 at ff_hot | met, extracted |
-| input noise, stretch | at most 3 pA rms | 5.32 | 5.43 at ff_hot | stretch, not met, extracted |
-| endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.017 | 0.038 at ss_cold | met, extracted |
-| gain error, R32 (linearity) | reported | −5.1 % | −12.7 % to +3.8 % | reported, extracted |
-| electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 6.29 | 6.89 at ff_hot | met, extracted |
-| electrode settling to 1 mV (electrode_step) | at most 2 µs | 1.58 | 1.61 at ss_cold | met, extracted |
-| electrode settling, ss_cold at 70 °C (electrode_step) | at most 2 µs | | 1.66 (ss, 3.0 V, 70 °C) | met, extracted |
-| booster phase margin (loop) | at least 45° | 56.1 | 54.3 at ss_cold | met, extracted |
-| booster phase margin, worst case in 30 mismatch samples (loop) | at least 45° | 54.4 (lowest of 30) | (tt only) | met, extracted |
-| division-32 ratio, mean ± 3σ of 30 samples (division) | within ±6 % | −2.95 to +3.48 | (tt only) | met, extracted |
-| power, R32 at +4 µA (power) | at most 150 µW | 140.0 | (tt only) | met, extracted |
-| overload recovery (overload) | at most 200 µs | 13.3 | 22.7 at ff_hot | met, extracted |
-| highest-gain nonlinearity, 0 to 9 nA (highgain) | at most 1 % of full scale | 0.18 | 0.64 at ff_hot | met, extracted |
-| electrode bias spread over every mode (bias) | at most 5 mV | 2.96 | 3.74 at ff_hot | met, extracted |
-| start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 20.5 at ss_cold | met, extracted |
-| start-up, first valid sample (startup) | at most 1 % of full scale | 0.0002 | 0.0002 at ff_hot | met, extracted |
-| range and offset changes, share of the invalid window (range_change) | at most 100 % | 59.8 | 59.8 at tt | met, extracted |
-| electrode bias in R32 with the offset added, mean ± 3σ of 30 samples (bias) | reported | 0.6429 to 0.6495 V | (tt only) | reported, extracted |
-| R32 add-mode offset current, mean ± 3σ of 30 samples (offset) | reported | −2.76 to +2.26 % | (tt only) | reported, extracted |
-| integration node in bypass (node_capacitance, tia_channel.toml) | 270 to 291 fF | 278.2 | (tt only) | met, extracted |
+| transimpedance, typical (system) | 0.09 to 0.11 mV/pA | 0.0937 | (tt only) | met on the schematic |
+| transimpedance, every corner (system) | 0.08 to 0.12 mV/pA | 0.0937 | 0.0864 at ss_cold | met on the schematic |
+| input noise estimate, with a degenerated bias source (noise) | at most 6 pA rms | 5.32 | 5.43 at ff_hot | met |
+| input noise, stretch (noise) | at most 3 pA rms | 5.32 | 5.43 at ff_hot | missed (stretch) |
+| endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.017 | 0.038 at ss_cold | met on the schematic |
+| gain error, R32 (linearity) | reported | −5.1 % | −12.7 % to +3.8 % | measured on the schematic (stretch) |
+| electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 6.29 | 6.89 at ff_hot | met |
+| electrode settling to 1 mV (electrode_step) | at most 2 µs | 1.58 | 1.61 at ss_cold | met |
+| electrode settling, ss_cold at 70 °C (electrode_step) | at most 2 µs | | 1.66 | met |
+| booster phase margin (loop) | at least 45° | 56.1 | 54.2 at ss_cold | met |
+| booster phase margin, worst of 30 mismatch samples (loop) | at least 45° | 54.4 | (tt only) | met |
+| division-32 ratio, mean ± 3σ of 30 samples (division) | within ±6 % | −2.95 to +3.48 | (tt only) | met |
+| power, R32 at +4 µA (power) | at most 150 µW | 140.0 | (tt only) | met on the schematic |
+| model against transistors, highest gain (model) | within ±3 % | −0.44 | −0.44 at ss_cold | met on the schematic |
+| sequencer bench failures (sequencer) | 0 | 0 | (no corner) | met |
+| sequencer reset test, unknown outputs (sequencer) | 0 | 0 | (no corner) | met |
+| setup and hold slack, slow library, 5 % derate (flow) | at least 0 ns | 31.9 and 0.35 | (no corner) | met |
+| setup and hold slack, fast library, 5 % derate (flow) | at least 0 ns | 32.7 and 0.14 | (no corner) | met |
+| route violations (flow) | 0 | 0 | (no corner) | met |
+| overload recovery (overload) | at most 200 µs | 13.3 | 22.7 at ff_hot | met |
+| highest-gain nonlinearity, 0 to 9 nA (highgain) | at most 1 % of full scale | 0.18 | 0.64 at ff_hot | met on the schematic |
+| electrode bias spread over every mode (bias) | at most 5 mV | 2.96 | 3.74 at ff_hot | met |
+| start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 20.5 at ss_cold | met on the schematic |
+| start-up, first valid sample (startup) | at most 1 % of full scale | 0.0001 | 0.0001 | met on the schematic |
+| range and offset changes, share of the invalid window (range_change) | at most 100 % | 59.8 | 59.8 at tt | met on the schematic |
+| electrode bias in R32 with the offset added, mean ± 3σ of 30 samples (bias) | reported | 0.6429 to 0.6495 V | (tt only) | measured (stretch) |
+| R32 add-mode offset current, mean ± 3σ of 30 samples (offset) | reported | −2.76 to +2.26 % | (tt only) | measured (stretch) |
+| integration node in bypass (node_capacitance, tia_channel.toml) | 270 to 291 fF | 278.2 | (tt only) | met |
 | channel area (tia_channel.area_um2) | original 3,690 µm² | 7,843 µm² | | 2.1 times the original |
-| planted fault: compensation capacitor a tenth of its width, schematic and layout (loop) | caught | 18.3° | 15.7° at ff_hot | caught by the faults check |
-| planted fault: mirror output via left out (lvs, tia_channel.toml) | caught | LVS mismatch | | caught by the faults check |
-| model agreement, sequencer bench and reset, flow slack and routing | see the limits file | | | not built, pending |
+
+The planted faults were all caught in that run: the compensation capacitor drawn a tenth of its
+width (phase margin 15.7 to 20.4°), one side of Cint typed 8.24 µm for 12.24 µm (typical
+transimpedance 0.1305 mV/pA), an invalid window one sample short (228 failures of the sequencer
+bench), and the mirror's output left without its via (LVS mismatch). The crossings of the
+specification's ranges are recorded in doc/design_notes.rst.
+
+CI's CPU time is over its budget: the run took 188.7 CPU-minutes against the 120 that a
+two-core CI machine allows. This stands in signoff/pending with the other open items, among them
+the stretch noise row, the range-change bench at three crossings, and findings of the review of
+the drawn channel that are not repaired yet (the channel without its core supply, the standing
+sink at long integration times, a 200 nA bypass overload). signoff/pending lists each with its
+reason.
 
 ## Set-up
 
