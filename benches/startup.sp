@@ -52,10 +52,9 @@ xcolumn col vdd column_line
 .control
 set num_threads=1
 save v(col) v(sample_done) v(sample_valid) v(elec)
-* a 50 ns step limit, as in the highest-gain bench, since only bypass samples are run here; the
-* benches with divided-range samples keep 20 ns, because a longer limit stopped them with
-* 'timestep too small' at the end of the first R32 integration
-tran 20n 325u 0 50n
+* a 20 ns step limit: with 50 ns the supply ramp stopped with 'timestep too small' at the
+* electrode at 4.6 us at ff, 3.6 V, 0 C with bcs passives
+tran 20n 325u
 wrdata startup_elec.dat v(elec)
 
 * the read of every sample, with its valid flag
