@@ -280,7 +280,7 @@ comes from the sequencer bench (`signoff sim signoff/tupintegrator.toml sequence
      - sequencer bench, row sequencer_bench: exact window lengths after a bypass overload (9
        samples at 25 µs, 121 at 1 µs), an R32 and an R4 overload (7 samples at 1 µs) and a flag
        past its deadline (1 valid, then 6 invalid), and 60 random changes and flags: 0 failures
-       in the signoff run of `.ci/run` on commit 9e870a2, met.
+       in the signoff run of `.ci/run` on commit af6ad85, met.
 
 Review of the saturation flag
 -----------------------------
@@ -312,7 +312,7 @@ tt unless a corner is named.
        withdraw k+1, and it still starts the window for the samples after it. The datasheet states
        the deadline (Timing).
      - sequencer bench: the converter model meets the deadline, and a case with the flag past the
-       deadline checks the window that follows (0 failures in the signoff run on commit 9e870a2).
+       deadline checks the window that follows (0 failures in the signoff run on commit af6ad85).
    * - S2
      - An underrange was never flagged: the bench's converter flagged only reads near the top of
        a divided range, so an R32 sample at −6 µA (read 0.51 to 0.60 V below the quiet level, past
@@ -332,7 +332,7 @@ tt unless a corner is named.
      - After each reset the settings are held for more than 4,800 clocks and two samples, in bypass
        and in a divided range, random changes are rare, and a test in which sample_valid is never
        high fails.
-     - reset test (row sequencer_reset): 0 unknown outputs in the signoff run on commit 9e870a2.
+     - reset test (row sequencer_reset): 0 unknown outputs in the signoff run on commit af6ad85.
        With the reset of settle_left or of invalid_left removed (scratch copies) it now reports
        11,494 and 209.
 

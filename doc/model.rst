@@ -123,7 +123,7 @@ Results
 -------
 
 From `signoff sim signoff/tupintegrator.toml model --corner tt` and `--corner ss_cold,ff_hot -j 2`.
-The signoff run of `.ci/run` on commit 9e870a2 gave the same fits and errors of −0.4358, −0.4384
+The signoff run of `.ci/run` on commit af6ad85 gave the same fits and errors of −0.4358, −0.4384
 and −0.3643 % at tt, ss_cold and ff_hot.
 signoff labels the row "met on the schematic" because the level shifters and kit cells of
 tia_system are schematics. The channel itself is extracted.

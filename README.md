@@ -74,8 +74,9 @@ doc/layout.png, four slices of the column from the foot (left) to the top, made 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9e870a2 (29 minutes
-on 8 cores, 188.7 CPU-minutes). `signoff run` ended SIGNOFF PASS on signoff/tupintegrator.toml
+The figures below come from one run of `.ci/run` on a clean clone of commit af6ad85 (32.7 minutes
+on 8 cores, 201.9 CPU-minutes, with a crossing run of the start-up bench on the same machine for
+about 15 minutes; the run of the commit before, alone, took 28.8 minutes and 188.7 CPU-minutes). `signoff run` ended SIGNOFF PASS on signoff/tupintegrator.toml
 (25 of 25 rows, three planted faults caught) and on signoff/tia_channel.toml (zero DRC errors, an
 LVS match, the extracted netlist, the node capacitance row and the planted layout fault caught).
 The corners are tt (3.3 V, 27 °C), ss_cold (3.0 V, 0 °C, wcs passives) and ff_hot (3.6 V, 70 °C,
@@ -110,7 +111,7 @@ every figure by corner, the electrode bias by mode, the mismatch figures and the
 | highest-gain nonlinearity, 0 to 9 nA (highgain) | at most 1 % of full scale | 0.18 | 0.64 at ff_hot | met on the schematic |
 | electrode bias spread over every mode (bias) | at most 5 mV | 2.96 | 3.74 at ff_hot | met |
 | start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 20.5 at ss_cold | met on the schematic |
-| start-up, first valid sample (startup) | at most 1 % of full scale | 0.0001 | 0.0001 | met on the schematic |
+| start-up, first valid sample (startup) | at most 1 % of full scale | 0.0002 | 0.0002 at ff_hot | met on the schematic |
 | range and offset changes, share of the invalid window (range_change) | at most 100 % | 59.8 | 59.8 at tt | met on the schematic |
 | electrode bias in R32 with the offset added, mean ± 3σ of 30 samples (bias) | reported | 0.6429 to 0.6495 V | (tt only) | measured (stretch) |
 | R32 add-mode offset current, mean ± 3σ of 30 samples (offset) | reported | −2.76 to +2.26 % | (tt only) | measured (stretch) |
@@ -123,7 +124,7 @@ transimpedance 0.1305 mV/pA), an invalid window one sample short (228 failures o
 bench), and the mirror's output left without its via (LVS mismatch). The crossings of the
 specification's ranges are recorded in doc/design_notes.rst.
 
-CI's CPU time is over its budget: the run took 188.7 CPU-minutes against the 120 that a
+CI's CPU time is over its budget: the run took 201.9 CPU-minutes against the 120 that a
 two-core CI machine allows. This stands in signoff/pending with the other open items, among them
 the stretch noise row, the range-change bench at three crossings, and findings of the review of
 the drawn channel that are not repaired yet (the channel without its core supply, the standing
