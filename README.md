@@ -11,8 +11,11 @@ electrode current. A cascoded PMOS mirror divides that current by 4, 8, 16 or 32
 a bipolar offset current is added at the electrode for bipolar ranges, and the result is integrated
 on the integration node, whose cap_cmim is trimmed to 225 fF so that with its switches, follower
 and drawn wiring the node holds 278 fF in bypass (extracted), and a source follower puts the node
-on a shared column line. A SystemVerilog sequencer
-in the 1.2 V core logic runs reset, integrate and read through level shifters.
+on a shared column line. A SystemVerilog sequencer in the 1.2 V core logic runs reset, integrate
+and read through level shifters, and goes through the stock OpenROAD flow for ihp-sg13g2. A
+real-number SystemVerilog model of the channel, fitted at each corner from block simulations of the
+extracted channel, serves system simulation (doc/model.rst). The datasheet, doc/datasheet.rst, is
+the channel's reference manual.
 
 The electrode sits at the same potential in every range and offset mode (within 4 mV,
 extracted): in bypass the booster runs three devices' worth of current at the same density, and
