@@ -1,8 +1,8 @@
 tupintegrator overload bench: a 20 nA spike for one bypass sample, then the electrode's recovery
 
 .include $ROOT/benches/column_line.spice
-* KLU with a 100 Tohm node shunt runs in under half the time of Sparse 1.3 with the
-* configuration's 1e15 ohm. The loop bench's 1 Tohm shunt would move the recovery by 0.2 us.
+* KLU with a 100 Tohm node shunt runs 26 to 63 % faster than Sparse 1.3 with the configuration's
+* 1e15 ohm. The loop bench's 1 Tohm shunt would move the recovery by 0.2 us.
 .options method=gear klu rshunt=1e14
 
 .include $ROOT/benches/start_channel.spice

@@ -170,8 +170,10 @@ switched control lines between them and the channel. The configuration adds `gmi
 rshunt=1e15` to every run, because the default gmin of 1e-12 S puts picoamperes on every junction
 of a channel whose signal is a few nanoamperes. The loop, bias, offset and electrode_step benches
 use a 1e12 Ω shunt, with which their operating points converge at ss_cold and under mismatch, and
-the benches start from nodesets near the bias (design notes). The benches that run the sequencer
-in a divided range limit the step to 20 ns (design notes). In the system, linearity and power
+the benches start from nodesets near the bias (design notes). The loop, bias and offset benches
+go to gmin stepping at once in steps of 2 on KLU, and the overload bench runs on KLU with a
+1e14 Ω shunt, which leave their figures as they were and save time (design notes, Run time of
+the benches). The benches that run the sequencer limit the step to 20 ns (design notes). In the system, linearity and power
 benches the sequencer runs as XSPICE gates and flip-flops that Yosys synthesises from
 rtl/tia_sequencer.sv, ahead of kit sg13g2_buf_2 and sg13g2_inv_2 drivers at vdd_logic and one
 level shifter for each control line. The noise figure is an estimate from `.noise` of the
