@@ -93,8 +93,8 @@ every figure by corner, the electrode bias by mode, the mismatch figures and the
 |---|---|---|---|---|
 | transimpedance, typical (system) | 0.09 to 0.11 mV/pA | 0.0937 | (tt only) | met on the schematic |
 | transimpedance, every corner (system) | 0.08 to 0.12 mV/pA | 0.0937 | 0.0864 at ss_cold | met on the schematic |
-| input noise estimate, with a degenerated bias source (noise) | at most 6 pA rms | 5.32 | 5.43 at ff_hot | met |
-| input noise, stretch (noise) | at most 3 pA rms | 5.32 | 5.43 at ff_hot | missed (stretch) |
+| input noise estimate at 9 nA, the worse of zero input and 9 nA, with a degenerated bias source (noise) | at most 6 pA rms | 5.32 | 5.43 at ff_hot | met |
+| input noise at 9 nA, the worse of zero input and 9 nA, stretch (noise) | at most 3 pA rms | 5.32 | 5.43 at ff_hot | missed (stretch) |
 | endpoint nonlinearity, R32 (linearity) | at most 1 % of full scale | 0.017 | 0.038 at ss_cold | met on the schematic |
 | gain error, R32 (linearity) | reported | −5.1 % | −12.7 % to +3.8 % | measured on the schematic (stretch) |
 | electrode deviation, 4 µA step (electrode_step) | at most 10 mV | 6.29 | 6.89 at ff_hot | met |
@@ -115,7 +115,7 @@ every figure by corner, the electrode bias by mode, the mismatch figures and the
 | electrode bias spread over every mode (bias) | at most 5 mV | 2.96 | 3.74 at ff_hot | met |
 | start-up, electrode within 1 mV (startup) | at most 200 µs | 11.4 | 20.5 at ss_cold | met on the schematic |
 | start-up, first valid sample (startup) | at most 1 % of full scale | 0.0002 | 0.0002 at ff_hot | met on the schematic |
-| range and offset changes, share of the invalid window (range_change) | at most 100 % | 59.8 | 59.8 at tt | met on the schematic |
+| range and offset changes among bypass, R4 and R32 (R8 and R16 are not entered), share of the invalid window (range_change) | at most 100 % | 59.8 | 59.8 at tt | met on the schematic |
 | electrode bias in R32 with the offset added, mean ± 3σ of 30 samples (bias) | reported | 0.6429 to 0.6495 V | (tt only) | measured (stretch) |
 | R32 add-mode offset current, mean ± 3σ of 30 samples (offset) | reported | −2.76 to +2.26 % | (tt only) | measured (stretch) |
 | integration node in bypass (node_capacitance, tia_channel.toml) | 270 to 291 fF | 278.2 | (tt only) | met |
