@@ -127,13 +127,13 @@ transimpedance 0.1305 mV/pA), an invalid window one sample short (228 failures o
 bench), and the mirror's output left without its via (LVS mismatch). The crossings of the
 specification's ranges are recorded in doc/design_notes.rst.
 
-CI's CPU time is not settled against the 120 CPU-minutes that a two-core CI machine allows: the
-run of af6ad85 took 201.9, and two runs of `.ci/run` on clean clones of e8a44c5, whose benches are
-the same, took 64.9 and 70.7 on this machine, a difference not explained yet. This stands in
-signoff/pending with the other open items, among them the stretch noise row, the range-change bench at three crossings, and findings of the review of
-the drawn channel that are not repaired yet (the channel without its core supply, the standing
-sink at long integration times, a 200 nA bypass overload). signoff/pending lists each with its
-reason.
+CI's CPU time is not settled against the 120 CPU-minutes that a two-core CI machine allows: the run
+of af6ad85 took 201.9, and two runs of `.ci/run` on clean clones of e8a44c5, whose benches are the
+same, took 64.9 and 70.7 on this machine, a difference not explained yet. This stands in
+signoff/pending with the other open items, among them the stretch noise row, the range-change bench
+at three crossings, and findings of the review of the drawn channel that are not repaired yet (the
+channel without its core supply, the standing sink at long integration times, a 200 nA bypass
+overload). signoff/pending lists each with its reason.
 
 ## Set-up
 
